@@ -1,0 +1,33 @@
+"""Post of the power bench: p_mw and each block's mean current.
+
+P = sum over supply sources of V * mean(-i(V)) over 8 whole periods from 100 ns, with
+the mean an integral over each period (meas.wave.period_means). A source that takes
+current in (a negative mean) is printed as it is and counted with its sign.
+"""
+import os
+
+import numpy as np
+
+from meas import raw, wave
+
+T0, TCLK, PERIODS = 100e-9, 25e-9, 8
+BLOCKS = {"core": "vddcore", "ota": "vddota", "bias": "vddbias", "clkgen": "vddclk", "dvdd": "vdvdd"}
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+    tran = raw.find(os.path.join(folder, "power.raw"), "transient")
+    t = tran.scale
+    total = 0.0
+    for block, source in BLOCKS.items():
+        current = -np.mean(wave.period_means(t, tran[f"i({source})"], T0, TCLK)[:PERIODS])
+        volts = dvdd if source == "vdvdd" else vdd
+        print(f"i_{block}_ua = {current * 1e6:.3f}")
+        print(f"p_{block}_mw = {current * volts * 1e3:.4f}")
+        total += current * volts
+    print(f"p_mw = {total * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

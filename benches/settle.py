@@ -1,0 +1,56 @@
+"""Post of the settle bench: t_settle_ns, with the slew and the final time constant.
+
+t_settle = settling_time(Vout_d, from ph2's rise, final = Vout_d at the end of the long
+hold, band 1 mV). Also printed: the slew rate (largest |dVout_d/dt|, V/ns, over 0.1 ns
+steps), the final tau (slope of ln|Vout_d - final| where the error lies between 20 mV
+and 2 mV), the output common mode at the normal read time (ph2 rise + 11.5 ns), and
+X's common mode there.
+"""
+import os
+import sys
+
+import numpy as np
+
+from meas import raw, settle, wave
+
+T_SAMPLE = 125e-9  # the CLK falling edge whose sample is judged
+
+
+def main():
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    tran = raw.find(os.path.join(folder, "settle.raw"), "transient")
+    t = tran.scale
+    vout = tran["v(outp)"] - tran["v(outn)"]
+    rises = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "rise")
+    rises = rises[np.abs(rises - T_SAMPLE) < 5e-9]
+    if len(rises) != 1:
+        sys.exit("settle: no single ph2 rise after the judged sample")
+    t0 = rises[0]
+    if np.any(wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall") > t0):
+        sys.exit("settle: ph2 fell again after the judged sample, so the hold was not held (TRK latch)")
+    final = vout[-1]
+    if abs(final - 1.0) > 0.05:
+        sys.exit(f"settle: the held output ends at {final:.4f} V, not near +1 V: the circuit did not hold the step")
+    t_s = settle.settling_time(t, vout, t0, final, 1e-3)
+    # slew: largest slope over 0.1 ns steps after t0
+    grid = np.arange(t0, t0 + 8e-9, 0.1e-9)
+    slope = np.max(np.abs(np.diff(wave.value_at(t, vout, grid)))) / 0.1
+    # final tau from the exponential tail
+    err = np.abs(vout - final)
+    tail = (t > t0) & (err < 20e-3) & (err > 2e-3)
+    first_in = t[tail][0] if tail.any() else None
+    tail &= t >= (first_in if first_in is not None else t0)
+    if tail.sum() > 5:
+        k, _ = np.polyfit(t[tail], np.log(err[tail]), 1)
+        print(f"tau_final_ns = {-1e9 / k:.4f}")
+    out_cm = wave.value_at(t, (tran["v(outp)"] + tran["v(outn)"]) / 2, t0 + 11.5e-9)
+    x_cm = wave.value_at(t, (tran["v(xth.xp)"] + tran["v(xth.xn)"]) / 2, t0 + 11.5e-9)
+    print(f"slew_v_per_ns = {slope:.4f}")
+    print(f"out_cm_read = {out_cm:.4f}")
+    print(f"x_cm_read = {x_cm:.4f}")
+    print(f"v_final = {final:.5f}")
+    print(f"t_settle_ns = {t_s * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+"""Post of the track_hold bench: err_mv, the function rows' figure.
+
+err_mv = max over the 8 levels of |Vout_d(end of hold) - Vin_d(ph1e falls)| in mV, with
+Vout_d = v(outp) - v(outn) read 0.1 ns before ph2 falls (50% of VDD) and
+Vin_d = v(inp) - v(inn) at the pins when ph1e falls through 50% of VDD.
+Also prints the offset and gain error of a straight-line fit and X's common mode at
+the read times (it is defined by charge in hold: a drift shows a leak or a kick).
+"""
+import os
+import sys
+
+import numpy as np
+
+from meas import raw, wave
+
+TCLK = 25e-9
+SAMPLES = [150e-9 + 50e-9 * j for j in range(8)]  # CLK falling edges that are judged
+
+
+def main():
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    tran = raw.find(os.path.join(folder, "track_hold.raw"), "transient")
+    t = tran.scale
+    vin = tran["v(inp)"] - tran["v(inn)"]
+    vout = tran["v(outp)"] - tran["v(outn)"]
+    edges_e = wave.crossings(t, tran["v(xth.ph1e)"], vdd / 2, "fall")
+    ends_2 = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall")
+    errors, inputs, outputs, x_cm = [], [], [], []
+    for clk_fall in SAMPLES:
+        near = edges_e[np.abs(edges_e - clk_fall) < TCLK / 4]
+        if len(near) != 1:
+            sys.exit(f"track_hold: no single ph1e falling edge near {clk_fall * 1e9:.1f} ns")
+        t_edge = near[0]
+        later = ends_2[(ends_2 > t_edge) & (ends_2 < t_edge + TCLK)]
+        if len(later) != 1:
+            sys.exit(f"track_hold: no single ph2 falling edge in the hold after {t_edge * 1e9:.2f} ns")
+        t_read = later[0] - 0.1e-9
+        v_in = wave.value_at(t, vin, t_edge)
+        v_out = wave.value_at(t, vout, t_read)
+        inputs.append(v_in)
+        outputs.append(v_out)
+        errors.append(v_out - v_in)
+        x_cm.append(wave.value_at(t, (tran["v(xth.xp)"] + tran["v(xth.xn)"]) / 2, t_read))
+    errors = np.array(errors)
+    gain, offset = np.polyfit(inputs, outputs, 1)
+    for v_in, err in zip(inputs, errors):
+        print(f"level {v_in:+.4f} V: error {err * 1e3:+.3f} mV")
+    print(f"gain_err_pct = {(gain - 1) * 100:.4f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"x_cm_hold = {np.mean(x_cm):.4f}")
+    print(f"err_mv = {np.max(np.abs(errors)) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Measurement code of the Saplow benches (product code, tested in tests/)."""
