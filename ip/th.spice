@@ -37,6 +37,15 @@ xcwxn XN VSS cparasitic c=15f
 * OUT: S_FL and S_OR to the OTA's output and the pin, ~250 um of Metal2.
 xcwop OUTP VSS cparasitic c=30f
 xcwon OUTN VSS cparasitic c=30f
+* Inside the core (named through its instance): P, the Cs bottom plates with S_IN and
+* S_FL, 20 fF; Y, the pair's drains to R_L, R_FB and S_YS, 5 fF; W, R_FB to S_FB and
+* S_BY, 3 fF.
+xcwpp xcore.pp VSS cparasitic c=20f
+xcwpn xcore.pn VSS cparasitic c=20f
+xcwyp xcore.yp VSS cparasitic c=5f
+xcwyn xcore.yn VSS cparasitic c=5f
+xcwwp xcore.wp VSS cparasitic c=3f
+xcwwn xcore.wn VSS cparasitic c=3f
 * IN: pin to S_IN, ~250 um of Metal2.
 xcwip INP VSS cparasitic c=30f
 xcwin INN VSS cparasitic c=30f

@@ -1,0 +1,36 @@
+"""Post of the ron_sweep bench: S_IN's R_on over VCM +- 0.5 V (a make target, no row).
+
+R_on(V) = (V(INP) - V(P))/10 uA on each side; prints ron_max_ohm and ron_min_ohm over
+1.15-2.15 V (worst of the two sides), ron_vcm_ohm at 1.65 V and ron_flat_pct =
+(max - min)/mean. Exits non-zero on a non-positive R_on (a sign or wiring error).
+"""
+import os
+import sys
+
+import numpy as np
+
+from meas import raw
+
+I_TEST = 10e-6
+VCM = 1.65
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    dc = raw.find(os.path.join(folder, "ron_sweep.raw"), "dc")
+    v = dc["v(inp)"].real
+    r_p = (dc["v(inp)"].real - dc["v(xdut.pp)"].real) / I_TEST
+    r_n = (dc["v(inn)"].real - dc["v(xdut.pn)"].real) / I_TEST
+    if np.any(r_p <= 0) or np.any(r_n <= 0):
+        sys.exit("ron_sweep: R_on is not positive somewhere (sign or wiring error)")
+    if v.min() > VCM - 0.5 + 1e-6 or v.max() < VCM + 0.5 - 1e-6:
+        sys.exit("ron_sweep: the sweep does not span VCM +- 0.5 V")
+    r = np.maximum(r_p, r_n)
+    print(f"ron_vcm_ohm = {float(np.interp(VCM, v, r)):.3f}")
+    print(f"ron_min_ohm = {float(np.minimum(r_p, r_n).min()):.3f}")
+    print(f"ron_max_ohm = {float(r.max()):.3f}")
+    print(f"ron_flat_pct = {100 * float((r.max() - r.min()) / r.mean()):.2f}")
+
+
+if __name__ == "__main__":
+    main()
