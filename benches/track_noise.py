@@ -13,6 +13,10 @@ the share above 1 MHz, each source's share (from ngspice's integrated per-device
 contributions), Cs, Cp and X's common mode. Exits non-zero with a reason when X's hold
 common mode is off its track value by more than 50 mV, when the technique does not beat
 the conventional mode, or when the per-device contributions do not add up to the total.
+
+The functions under 'Shared with total_noise.py' are imported by benches/total_noise.py
+(the total_noise row's post), which sums this track-phase figure with the hold-phase
+noise; they raise NoiseError, which each post turns into its own one-line reason.
 """
 import math
 import os
@@ -44,11 +48,18 @@ GROUPS = [
 ]
 
 
+class NoiseError(Exception):
+    """A noise run that can't be trusted; the message is the post's one-line reason."""
+
+
 def fail(msg):
     sys.exit(f"track_noise: {msg}")
 
 
+# ---- Shared with total_noise.py (it imports these; benches share code, not results) ----
+
 def density(path):
+    """(f, S) of a .noise run: S = onoise_spectrum^2 in V^2/Hz."""
     plot = raw.find(path, "noise spectral")
     f = plot.scale
     s = np.abs(plot["onoise_spectrum"]) ** 2
@@ -61,13 +72,13 @@ def leaf_sources(path):
     try:
         text = open(path).read()
     except OSError as e:
-        fail(f"cannot read {path}: {e}")
+        raise NoiseError(f"cannot read {path}: {e}")
     for line in text.splitlines():
         m = re.match(r"\s*(onoise_total\S*(?: [^=]+?)?) = (\S+)\s*$", line)
         if m:
             values[m.group(1).strip()] = float(m.group(2))
     if "onoise_total" not in values:
-        fail(f"{path} holds no onoise_total")
+        raise NoiseError(f"{path} holds no onoise_total")
     total = values.pop("onoise_total")
     leaves = {}
     for name, v in values.items():
@@ -81,25 +92,76 @@ def leaf_sources(path):
     return total, leaves
 
 
+def checked_sources(path, f, s, what):
+    """(total V^2, {source: V^2}) of one .noise run, checked twice: the leaf generators
+    add up to ngspice's total (2%), and that total equals the integrated density (5%)."""
+    total, leaves = leaf_sources(path)
+    tot2 = total ** 2
+    if not math.isclose(sum(v * v for v in leaves.values()), tot2, rel_tol=0.02):
+        raise NoiseError(f"the per-source contributions of the {what} run do not add up "
+                         f"to the total")
+    v2_ng = noise.integrate(f, s)
+    if not math.isclose(v2_ng, tot2, rel_tol=0.05):
+        raise NoiseError(f"ngspice's integrated total {tot2:.4g} V2 and the integrated "
+                         f"density {v2_ng:.4g} V2 of the {what} run differ")
+    return tot2, {k: v * v for k, v in leaves.items()}
+
+
+def group_powers(leaves2, groups):
+    """({group: V^2}, rest V^2): each leaf to the first group whose pattern it matches."""
+    powers = {g: 0.0 for g, _ in groups}
+    rest = 0.0
+    for src, p in leaves2.items():
+        for g, pat in groups:
+            if re.search(pat, src):
+                powers[g] += p
+                break
+        else:
+            rest += p
+    return powers, rest
+
+
+def flicker_power(leaves2):
+    """V^2 of the flicker (1/f) generators among the leaves."""
+    return sum(p for k, p in leaves2.items() if re.search(r"flicker|1/f|1overf", k))
+
+
+def cs_at_corner(ac):
+    """(Cs_mim, bottom-plate load) in F from an AC plot holding i(vcu) and i(vcb)."""
+    w = 2 * math.pi * ac.scale[0]
+    cs_mim = 4 * float(-np.imag(ac["i(vcu)"][0])) / w
+    c_bp = float(-np.imag(ac["i(vcb)"][0])) / w
+    if not (0.5e-12 < cs_mim < 2e-12) or not (0 < c_bp < 0.1e-12):
+        raise NoiseError(f"Cs {cs_mim:.4g} F or bottom-plate load {c_bp:.4g} F is off "
+                         f"its range")
+    return cs_mim, c_bp
+
+
+def common_mode(op, p="v(xp)", n="v(xn)"):
+    """(V(p) + V(n))/2 of an operating-point plot."""
+    return 0.5 * float(np.real(op[p][0] + op[n][0]))
+
+
+def sampled_density(path, cs_mim):
+    """(f, S) of the sampled charge referred to the input: S_q * (1 pF/Cs_mim)^2."""
+    f, s = density(path)
+    return f, s * (CQ / cs_mim) ** 2
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     hold = raw.find(os.path.join(folder, "track_noise_hold.raw"), "ac")
     w = 2 * math.pi * hold.scale[0]
-    cs_mim = 4 * float(-np.imag(hold["i(vcu)"][0])) / w
-    c_bp = float(-np.imag(hold["i(vcb)"][0])) / w
-    if not (0.5e-12 < cs_mim < 2e-12) or not (0 < c_bp < 0.1e-12):
-        fail(f"Cs {cs_mim:.4g} F or bottom-plate load {c_bp:.4g} F is off its range")
+    cs_mim, c_bp = cs_at_corner(hold)
     cs = cs_mim + c_bp
     vxd = hold["v(xp)"][0] - hold["v(xn)"][0]
     vpd = hold["v(xdut.pp)"][0] - hold["v(xdut.pn)"][0]
     cp = float(np.imag(2e-6 / (w * vxd)) - cs_mim * np.real(1 - vpd / vxd))
 
-    op = raw.find(os.path.join(folder, "track_noise_op.raw"), "op")
-    x_track = 0.5 * float(op["v(xp)"][0] + op["v(xn)"][0])
-    hop = raw.find(os.path.join(folder, "track_noise_hold_op.raw"), "op")
-    x_hold = 0.5 * float(hop["v(xp)"][0] + hop["v(xn)"][0])
+    x_track = common_mode(raw.find(os.path.join(folder, "track_noise_op.raw"), "op"))
+    x_hold = common_mode(raw.find(os.path.join(folder, "track_noise_hold_op.raw"), "op"))
     ktc2 = 2 * noise.ktc(temp, cs)
 
     f, s = density(os.path.join(folder, "track_noise_nr.raw"))
@@ -116,24 +178,12 @@ def main():
     ratio_node_1g = noise.integrate(fn, sn, fmax=F_NODE) / ktc2
     ratio_1g = noise.integrate(f, s * scale, fmax=F_NODE) / ktc2
 
-    total, leaves = leaf_sources(os.path.join(folder, "track_noise_nr_sources.txt"))
-    tot2 = total ** 2
-    if not math.isclose(sum(v * v for v in leaves.values()), tot2, rel_tol=0.02):
-        fail("the per-source contributions do not add up to the total")
-    v2_ng = noise.integrate(f, s)
-    if not math.isclose(v2_ng, tot2, rel_tol=0.05):
-        fail(f"ngspice's integrated total {tot2:.4g} V2 and the integrated density "
-             f"{v2_ng:.4g} V2 differ")
-    shares = {g: 0.0 for g, _ in GROUPS}
-    rest = 0.0
-    for src, v in leaves.items():
-        for g, pat in GROUPS:
-            if re.search(pat, src):
-                shares[g] += v * v / tot2
-                break
-        else:
-            rest += v * v / tot2
-    flicker = sum(v * v for k, v in leaves.items() if re.search(r"flicker|1/f|1overf", k)) / tot2
+    tot2, leaves2 = checked_sources(os.path.join(folder, "track_noise_nr_sources.txt"),
+                                    f, s, "track")
+    powers, rest = group_powers(leaves2, GROUPS)
+    shares = {g: p / tot2 for g, p in powers.items()}
+    rest /= tot2
+    flicker = flicker_power(leaves2) / tot2
 
     print(f"cs_ff = {cs_mim * 1e15:.2f}")
     print(f"cs_bp_ff = {c_bp * 1e15:.2f}")
@@ -160,4 +210,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (NoiseError, raw.RawError, KeyError, ValueError) as exc:
+        fail(str(exc))

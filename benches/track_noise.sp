@@ -28,96 +28,21 @@
 * configuration, X held at its track voltage through 1 MOhm (noisy=0; see Rxp).
 * noise_ratio_conv: S_BY closed through track (NR_EN = 0), plain auto-zero sampling.
 *
-* Loaded as in use: saplow_bias fed 20 uA from the bench (PD low) biases the core's
-* tail and the OTA; saplow_ota sits on X (INP = XN, INN = XP) with RST = PH2B, VCM
-* 1.65 V through 1 kOhm and 1 pF on each output.
-* Estimated wire loads (kit cparasitic): X 15 fF, IN 30 fF, OUT 30 fF as in th.spice;
-* P 20 fF, Y 5 fF, W 3 fF inside the core (th.spice to carry them).
-.include ../ip/core.spice
-.include ../ip/bias.spice
-.include ../ip/ota.spice
+* The circuit (bias bank, core, OTA, loads, wire loads, the static phase sources set by
+* parameters, the S_FB copies and the charge integrator, X's DC path, the Cs references)
+* is benches/core_static.spice, shared with total_noise.sp.
+.include core_static.spice
 
-.param vxt=2.3 trk=1 hld=0 byp=0 cpcs=0.3 rx=1G
-
-Vdd vdd 0 {vdd}
-
-* Bias bank, fed as in use.
-Ibias vdd ibias 20u
-Vpd pd 0 0
-Xbias vdd 0 ibias pd vbn vbnc vbp vbpc saplow_bias
-Xwvbn vbn 0 cparasitic c=25f
-Xwvbnc vbnc 0 cparasitic c=25f
-
-* Source: VCM (the noise input reference) through 50 Ohm per side.
-Vcm vcm 0 dc 1.65 ac 1
-Rsp vcm inp 50
-Rsn vcm inn 50
-
-* Phases. PH1E stays low: the core's S_FB is open and the bench's copy (gate sfb) acts
-* for it in track and is open in hold. PH1R follows byp (1 = NR_EN low).
-Vph1 ph1 0 {vdd*trk}
-Vph1b ph1b 0 {vdd*(1-trk)}
-Vph1e ph1e 0 0
-Vph1eb ph1eb 0 {vdd}
-Vph1r ph1r 0 {vdd*trk*byp}
-Vph1rb ph1rb 0 {vdd*(1-trk*byp)}
-Vph2 ph2 0 {vdd*hld}
-Vph2b ph2b 0 {vdd*(1-hld)}
-Vsfb sfb 0 {vdd*trk}
-Vsfbb sfbb 0 {vdd*(1-trk)}
-
-Xdut vdd 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
-
-* The hold OTA on X, reset outside ph2, and the next stage's 1 pF.
-Vcm0 vcm0 0 1.65
-Rvcm vcm0 vcmo 1k
-Xota vdd 0 xn xp outp outn vcmo ph2b ph2 vbn vbp vbpc saplow_ota
-Clp outp 0 1p
-Cln outn 0 1p
-
-* Estimated wire loads.
-Xwxp xp 0 cparasitic c=15f
-Xwxn xn 0 cparasitic c=15f
-Xwip inp 0 cparasitic c=30f
-Xwin inn 0 cparasitic c=30f
-Xwop outp 0 cparasitic c=30f
-Xwon outn 0 cparasitic c=30f
-Xwpp xdut.pp 0 cparasitic c=20f
-Xwpn xdut.pn 0 cparasitic c=20f
-Xwyp xdut.yp 0 cparasitic c=5f
-Xwyn xdut.yn 0 cparasitic c=5f
-Xwwp xdut.wp 0 cparasitic c=3f
-Xwwn xdut.wn 0 cparasitic c=3f
-
-* S_FB copies with their ammeters, and the charge integrator (measurement only).
-Xsfbp xp amp sfb sfbb vdd 0 saplow_sw_fb
-Xsfbn xn amn sfb sfbb vdd 0 saplow_sw_fb
-Vamp amp xdut.wp 0
-Vamn amn xdut.wn 0
-Fqp 0 q Vamp 1
-Fqn q 0 Vamn 1
-Cq q 0 1p
-Rq q 0 1G noisy=0
+.param cpcs=0.3
 
 * Node formula of the architecture (measurement only): o = (vPP-vPN) - (1+Cp/Cs)(vXP-vXN).
 Eo1 o1 0 xdut.pp xdut.pn 1
 Eo o o1 xp xn {-(1+cpcs)}
 
-* Hold configuration: X's DC path to its track voltage (noiseless, far below band).
-* 1 GOhm in track; 1 MOhm for the hold run: with 1 GOhm ngspice's hold operating point
-* (the OTA open-loop in DC) ended at a false solution, X 0.84 V below the source it is
-* tied to. The Cp read-out takes only the reactive part, so 1 MOhm does not bias it.
-Rxp xp vxt {rx} noisy=0
-Rxn xn vxt {rx} noisy=0
-Vxt vxt 0 {vxt}
-Ixd xn xp dc 0 ac 1u
-
-* Cs references at this corner: one core unit, and the P wire load estimate.
-Vcu cu 0 dc 0 ac 1
-Xcu cu 0 cap_cmim w=12.86u l=12.86u
-Vcb cb 0 dc 0 ac 1
-Xcb cb 0 cparasitic c=20f
+* X's DC path (Rxp, Rxn in core_static.spice): 1 GOhm in track; 1 MOhm for the hold
+* run: with 1 GOhm ngspice's hold operating point (the OTA open-loop in DC) ended at a
+* false solution, X 0.84 V below the source it is tied to. The Cp read-out takes only
+* the reactive part, so 1 MOhm does not bias it.
 
 .control
 set num_threads=1
