@@ -10,6 +10,11 @@ run folder with the deck changed as stated, not sign-off benches.
 
 ## What was built
 
+> Superseded sizes (noise rework, see `docs/notes/ota_noise.md`): M9 96u/0.6u ng=24 with
+> R9 ~1.2 k (rppd 2u x 55u, m=6) in its source and no cascode M4; MA/MB 16u/0.6u ng=4 on
+> one 2u x 55u unit (MAC/MBC removed); tail 25 units (0.625 mA); Rs ~150 Ohm (4u x 2.1u);
+> Cc 1.2 pF (28.26u square); Rz ~0.8 k (2u x 6u). The figures below are the first cut's.
+
 - **saplow_ota** `VDD VSS INP INN OUTP OUTN VCM RST RSTB VBN VBP VBPC` (the
   architecture's ports; no pin added). Stage 1: NMOS pair 160u/0.6u per half
   (W*L = 96 um2, sigma(dVth) = 1.0 mV from the kit's 7 mV*um), rppd degeneration
