@@ -13,7 +13,7 @@ import numpy as np
 
 from meas import raw, settle, wave
 
-T_SAMPLE = 125e-9  # the CLK falling edge whose sample is judged
+T_SAMPLE = 137.55e-9  # the CLK falling edge whose sample is judged
 
 
 def main():

@@ -1,7 +1,7 @@
 * sfdr: whole-circuit SFDR on a 64-point coherent record (rows sfdr, sfdr_stretch)
 *
-* Figure sfdr_db: 64 held outputs, read at the end of each hold (0.1 ns before ph2
-* falls), with 15 cycles of 9.375 MHz (15/64 of 40 MS/s), 2 Vppd at the source;
+* Figure sfdr_db: 64 held outputs, read at the end of each hold (0.2 ns before the
+* earlier of ph2 falling and ph2b rising), with 15 cycles of 9.375 MHz (15/64 of 40 MS/s), 2 Vppd at the source;
 * rectangular window; SFDR over every bin but DC. Four warm-up samples come first
 * (CLK falls at 25 ns * m; the record is m = 5..68, 125 ns to 1700 ns).
 * The core is the schematic here: the specification binds SFDR on the extracted
@@ -13,10 +13,10 @@ Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e)
-.tran 10p 1713n 0 50p
+.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
+.tran 10p 1702n 0 50p
 .control
 run
-write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e)
+write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
 .endc
 .end

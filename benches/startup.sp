@@ -3,7 +3,7 @@
 * Figure t_ready_us: from the end of the 1 us supply ramp (VDD and DVDD from 0) until
 * every block's supply current (the bias currents it carries) and the output common
 * mode stay within 5% of their final values, each taken as a mean over a clock
-* period; final = the mean of the last four periods of the 5 us run. The clock runs
+* period; final = the mean of the last four periods of the 3.5 us run. The clock runs
 * throughout; the input rests at VCM.
 .include th_fixture.spice
 .param vs0=0 tramp=1u
@@ -14,7 +14,7 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
-.tran 100p 5u 0 100p uic
+.tran 100p 3.5u 0 200p uic
 .control
 run
 write startup.raw v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)

@@ -1,8 +1,9 @@
 """Post of the track_hold bench: err_mv, the function rows' figure.
 
 err_mv = max over the 8 levels of |Vout_d(end of hold) - Vin_d(ph1e falls)| in mV, with
-Vout_d = v(outp) - v(outn) read 0.1 ns before ph2 falls (50% of VDD) and
-Vin_d = v(inp) - v(inn) at the pins when ph1e falls through 50% of VDD.
+Vout_d = v(outp) - v(outn) read at the end of the hold (holds.read_time: 0.2 ns before
+the earlier of ph2 falling and ph2b rising) and Vin_d = v(inp) - v(inn) at the pins
+when ph1e falls through 50% of VDD.
 Also prints the offset and gain error of a straight-line fit and X's common mode at
 the read times (it is defined by charge in hold: a drift shows a leak or a kick).
 """
@@ -11,10 +12,11 @@ import sys
 
 import numpy as np
 
+from holds import HoldError, read_time, sampling_edge
 from meas import raw, wave
 
 TCLK = 25e-9
-SAMPLES = [150e-9 + 50e-9 * j for j in range(8)]  # CLK falling edges that are judged
+SAMPLES = [162.55e-9 + 50e-9 * j for j in range(8)]  # CLK falling edges that are judged
 
 
 def main():
@@ -23,18 +25,13 @@ def main():
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]
-    edges_e = wave.crossings(t, tran["v(xth.ph1e)"], vdd / 2, "fall")
-    ends_2 = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall")
     errors, inputs, outputs, x_cm = [], [], [], []
     for clk_fall in SAMPLES:
-        near = edges_e[np.abs(edges_e - clk_fall) < TCLK / 4]
-        if len(near) != 1:
-            sys.exit(f"track_hold: no single ph1e falling edge near {clk_fall * 1e9:.1f} ns")
-        t_edge = near[0]
-        later = ends_2[(ends_2 > t_edge) & (ends_2 < t_edge + TCLK)]
-        if len(later) != 1:
-            sys.exit(f"track_hold: no single ph2 falling edge in the hold after {t_edge * 1e9:.2f} ns")
-        t_read = later[0] - 0.1e-9
+        try:
+            t_edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)
+            t_read = read_time(tran, vdd, t_edge, TCLK)
+        except HoldError as error:
+            sys.exit(f"track_hold: {error}")
         v_in = wave.value_at(t, vin, t_edge)
         v_out = wave.value_at(t, vout, t_read)
         inputs.append(v_in)

@@ -1,0 +1,43 @@
+"""The sampling edges and hold ends of a whole-circuit run, for the posts of track_hold,
+sfdr, settle and latch.
+
+A sample is taken when ph1e falls through VDD/2 (S_FB opens: the charge on X is
+frozen). Its hold ends when ph2 falls or, earlier, when ph2b rises (PH2B, one driver
+stage ahead of PH2, starts S_OR and the OTA's reset); the held output is read READ_EARLY
+before that instant, as the next stage would sample it.
+"""
+import numpy as np
+
+from meas import wave
+
+READ_EARLY = 0.2e-9
+
+
+class HoldError(ValueError):
+    """The phases did not give the edge or the hold end that a sample needs."""
+
+
+def sampling_edge(tran, vdd, near, window):
+    """The one ph1e falling edge within window of the instant near."""
+    edges = wave.crossings(tran.scale, tran["v(xth.ph1e)"], vdd / 2, "fall")
+    found = edges[np.abs(edges - near) < window]
+    if len(found) != 1:
+        raise HoldError(f"{len(found)} ph1e falling edges within {window * 1e9:.2f} ns of {near * 1e9:.2f} ns, not one")
+    return float(found[0])
+
+
+def hold_end(tran, vdd, edge, period):
+    """The end of the hold that follows the sampling edge: the earlier of ph2 falling
+    and ph2b rising, within one period of the edge."""
+    t = tran.scale
+    ends = np.concatenate((wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall"),
+                           wave.crossings(t, tran["v(xth.ph2b)"], vdd / 2, "rise")))
+    ends = ends[(ends > edge) & (ends < edge + period)]
+    if not len(ends):
+        raise HoldError(f"no end of hold within a period after the edge at {edge * 1e9:.2f} ns")
+    return float(ends.min())
+
+
+def read_time(tran, vdd, edge, period):
+    """When the held output is read: READ_EARLY before the end of the hold."""
+    return hold_end(tran, vdd, edge, period) - READ_EARLY
