@@ -1,0 +1,57 @@
+"""Settling time.
+
+    t_s = t_in - t0,   t_in = the last instant at which |v(t) - final| rises to band
+                       and after which |v - final| <= band to the end of the record
+
+v is linear between samples, so t_in is interpolated on the band edge crossed last.
+If v is within the band from t0 on, t_s = 0. A record that ends outside the band
+never settled: that raises.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+__all__ = ["settling_time", "SettleError"]
+
+
+class SettleError(ValueError):
+    """The waveform does not settle into the band within the record."""
+
+
+def settling_time(t, v, t0, final, band):
+    """Seconds from t0 until v stays within final +- band.
+
+    t rising, v real, band > 0; t0 inside the record. Raises SettleError if v is
+    outside the band at the end of the record.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v)
+    if np.iscomplexobj(v):
+        raise ValueError("settling_time: v must be real")
+    v = v.astype(float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("settling_time: t and v must be 1-D of one length >= 2")
+    if not band > 0:
+        raise ValueError(f"settling_time: band {band} must be > 0")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("settling_time: t must not fall")
+    if not t[0] <= t0 < t[-1]:
+        raise ValueError(f"settling_time: t0 = {t0:g} s is outside the record "
+                         f"{t[0]:g}..{t[-1]:g} s")
+    # sample the record from t0 on, with v(t0) interpolated
+    k = np.searchsorted(t, t0, side="right")
+    tt = np.concatenate(([t0], t[k:]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[k:]))
+    e = vv - final
+    out = np.abs(e) > band
+    if out[-1]:
+        raise SettleError(f"settling_time: v ends at {vv[-1]:.6g}, outside "
+                          f"{final:.6g} +- {band:.3g}: not settled within the record")
+    if not out.any():
+        return 0.0
+    i = int(np.nonzero(out)[0][-1])  # last sample outside; i+1 is inside
+    edge = band if e[i] > 0 else -band
+    # linear crossing of e = edge between samples i and i+1
+    frac = (e[i] - edge) / (e[i] - e[i + 1])
+    t_in = tt[i] + frac * (tt[i + 1] - tt[i])
+    return float(t_in - t0)
