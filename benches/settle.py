@@ -11,9 +11,11 @@ import sys
 
 import numpy as np
 
+from holds import HoldError, sampling_edge
 from meas import raw, settle, wave
 
 T_SAMPLE = 137.55e-9  # the CLK falling edge whose sample is judged
+TCLK = 25e-9
 
 
 def main():
@@ -21,10 +23,14 @@ def main():
     tran = raw.find(os.path.join(folder, "settle.raw"), "transient")
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
+    try:
+        edge = sampling_edge(tran, vdd, T_SAMPLE, TCLK / 4)
+    except HoldError as error:
+        sys.exit(f"settle: {error}")
     rises = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "rise")
-    rises = rises[np.abs(rises - T_SAMPLE) < 5e-9]
+    rises = rises[(rises > edge) & (rises < edge + TCLK / 2)]
     if len(rises) != 1:
-        sys.exit("settle: no single ph2 rise after the judged sample")
+        sys.exit("settle: no single ph2 rise in the half period after the judged sampling edge")
     t0 = rises[0]
     if np.any(wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall") > t0):
         sys.exit("settle: ph2 fell again after the judged sample, so the hold was not held (TRK latch)")

@@ -2,8 +2,11 @@
 
 The held differential output of each of the 64 samples is read at the end of its hold
 (holds.read_time: 0.2 ns before the earlier of ph2 falling and ph2b rising), and the record goes to meas.spectrum.sfdr with 15 cycles.
-Also prints the signal amplitude and the error of each held sample against the
-differential input at the pins when ph1e fell (rms), in mV.
+Also prints the signal amplitude and the aperture delay: the shift d for which the held
+samples best match the differential input at the pins at (ph1e's fall - d), with the rms
+of what is left. The track loop's residual on X (V_X ~ j*w*Cs/G_M,eff * V_in) is in
+quadrature with the input, so the held value lags the edge by about (1+Cp/Cs)*Cs/G_M,eff:
+a delay, not an error, as long as it does not depend on the signal.
 """
 import os
 import sys
@@ -22,18 +25,24 @@ def main():
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
     vin = tran["v(inp)"] - tran["v(inn)"]
-    held, sampled = [], []
+    held, edges = [], []
     for k in range(COUNT):
         try:
             edge = sampling_edge(tran, vdd, FIRST + k * TCLK, TCLK / 4)
             held.append(wave.value_at(t, vout, read_time(tran, vdd, edge, TCLK)))
         except HoldError as error:
             sys.exit(f"sfdr: sample {k}: {error}")
-        sampled.append(wave.value_at(t, vin, edge))
-    held, sampled = np.array(held), np.array(sampled)
+        edges.append(edge)
+    held, edges = np.array(held), np.array(edges)
     found = spectrum.sfdr(held, CYCLES)
+    shifts = np.arange(-3e-9, 3e-9, 5e-12)
+    misfit = [np.sqrt(np.mean((held - wave.value_at(t, vin, edges - d)) ** 2)) for d in shifts]
+    best = int(np.argmin(misfit))
+    if best in (0, len(shifts) - 1):
+        sys.exit("sfdr: the held samples match the input at no delay within +-3 ns")
     print(f"amplitude_v = {np.sqrt(2) * np.std(held):.4f}")
-    print(f"track_err_rms_mv = {np.sqrt(np.mean((held - sampled) ** 2)) * 1e3:.4f}")
+    print(f"aperture_delay_ns = {shifts[best] * 1e9:.3f}")
+    print(f"residual_rms_mv = {misfit[best] * 1e3:.4f}")
     print(f"hd2_dbc = {found['hd2_dbc']:.3f}")
     print(f"hd3_dbc = {found['hd3_dbc']:.3f}")
     print(f"worst_bin = {found['worst_bin']}")

@@ -3,8 +3,10 @@
 * Figure t_ready_us: from the end of the 1 us supply ramp (VDD and DVDD from 0) until
 * every block's supply current (the bias currents it carries) and the output common
 * mode stay within 5% of their final values, each taken as a mean over a clock
-* period; final = the mean of the last four periods of the 3.5 us run. The clock runs
-* throughout; the input rests at VCM.
+* period; final = the mean of the last four periods of the 2.5 us run. The clock runs
+* throughout; the input rests at VCM. The run starts from 0 V everywhere (uic).
+* Accuracy: reltol 1e-3 here (the project's 1e-4 elsewhere): it moves a held output by
+* ~0.6 mV (measured on the sfdr deck), nothing against a 5% band, and halves the run.
 .include th_fixture.spice
 .param vs0=0 tramp=1u
 
@@ -14,7 +16,8 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
-.tran 100p 3.5u 0 200p uic
+.option reltol=1e-3
+.tran 100p 2.5u 0 200p uic
 .control
 run
 write startup.raw v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)

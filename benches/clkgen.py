@@ -1,0 +1,145 @@
+"""Post of the clkgen bench: timing of the phases at 40 MS/s, and the VDD current.
+
+Reads clkgen.raw (benches/clkgen.sp) and judges every clock period whose CLK rise is
+after 25 ns (the first period is start-up). Levels: CLK at DVDD/2; phases at VDD/2
+(50%), 0.1*VDD and 0.9*VDD (10% and 90%).
+
+  t_delay_ns     CLK 50% rise to PH1 50% rise (mean)
+  duty_ph1       PH1 high time at 50% over the period (mean)
+  t_gap_min_ns   the smaller non-overlap gap, worst over the record: PH1 falling 10% to
+                 PH2 rising 10%, and PH2 falling 10% to PH1 rising 10%
+  t_lead_ns      PH1E falling 50% to PH1 falling 50% (mean; the spread is checked)
+  t_ph1r_ns      PH1R high time at 50% (mean)
+  t_ph1r_end_ns  PH1R falling 50% to PH1E falling 50% (mean)
+  t_edge_max_ps  the slowest 10-90% edge of any phase line, rising or falling
+  clk_ok         1 when every phase line toggled once a period with full swing
+  i_vdd_ua       VDD current averaged over the whole periods 50-200 ns
+  i_dvdd_ua      DVDD current, same periods
+A period where a phase does not toggle with full swing fails the post (exit 1).
+"""
+import os
+import sys
+
+import numpy as np
+
+from meas import raw, wave
+
+TCLK = 25e-9
+PHASES = ["ph1", "ph1b", "ph1e", "ph1eb", "ph1r", "ph1rb", "ph2", "ph2b"]
+
+
+def fail(msg):
+    print(f"clkgen: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def edges_10_90(t, v, vdd):
+    """10-90% durations of every complete rising and falling edge of v."""
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    out = []
+    for start_lvl, end_lvl, kind in ((lo, hi, "rise"), (hi, lo, "fall")):
+        starts = wave.crossings(t, v, start_lvl, kind)
+        ends = wave.crossings(t, v, end_lvl, kind)
+        for s in starts:
+            after = ends[ends > s]
+            if len(after):
+                out.append(after[0] - s)
+    return np.array(out)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        tran = raw.find(os.path.join(folder, "clkgen.raw"), "transient")
+    except raw.RawError as e:
+        fail(str(e))
+    t = tran.scale
+    clk = tran["v(clk)"]
+    dvdd = np.max(clk)  # the driver's high level (through 50 Ohm into a gate: no drop)
+    if not 0.9 < dvdd < 1.5:
+        fail(f"CLK peaks at {dvdd:.3f} V: not a DVDD-level clock")
+    clk_r = wave.crossings(t, clk, dvdd / 2, "rise")
+    clk_r = clk_r[clk_r > TCLK]
+    if len(clk_r) < 6:
+        fail(f"only {len(clk_r)} CLK periods after 25 ns")
+    t_end = t[-1]
+    periods = [(a, a + TCLK) for a in clk_r if a + TCLK <= t_end + 1e-12]
+
+    # every phase line: one rise and one fall through 50% per period, full swing
+    for name in PHASES:
+        v = tran[f"v({name})"]
+        for a, b in periods:
+            m = (t >= a) & (t < b)
+            if v[m].max() < 0.9 * vdd or v[m].min() > 0.1 * vdd:
+                fail(f"{name} lacks full swing in the period at {a*1e9:.1f} ns "
+                     f"({v[m].min():.2f}..{v[m].max():.2f} V)")
+            n_r = np.sum((wave.crossings(t, v, vdd / 2, "rise") >= a) &
+                         (wave.crossings(t, v, vdd / 2, "rise") < b))
+            n_f = np.sum((wave.crossings(t, v, vdd / 2, "fall") >= a) &
+                         (wave.crossings(t, v, vdd / 2, "fall") < b))
+            if n_r != 1 or n_f != 1:
+                fail(f"{name} crosses VDD/2 {n_r} times up and {n_f} down in the period "
+                     f"at {a*1e9:.1f} ns")
+
+    def cr(name, lvl, kind):
+        c = wave.crossings(t, tran[f"v({name})"], lvl * vdd, kind)
+        return c[c > clk_r[0] - 1e-9]
+
+    p1r, p1f = cr("ph1", 0.5, "rise"), cr("ph1", 0.5, "fall")
+    p1r = p1r[p1r < periods[-1][1]]
+    delay = [p1r[p1r > a][0] - a for a, _ in periods if np.any(p1r > a)]
+    high = [p1f[p1f > r][0] - r for r in p1r if np.any(p1f > r)]
+    # gaps at 10%
+    g1 = []  # ph1 falls -> ph2 rises
+    for tf in cr("ph1", 0.1, "fall"):
+        nxt = cr("ph2", 0.1, "rise")
+        nxt = nxt[nxt > tf - 5e-9]
+        if len(nxt) and nxt[0] < tf + 5e-9:
+            g1.append(nxt[0] - tf)
+    g2 = []  # ph2 falls -> ph1 rises
+    for tf in cr("ph2", 0.1, "fall"):
+        nxt = cr("ph1", 0.1, "rise")
+        nxt = nxt[nxt > tf - 5e-9]
+        if len(nxt) and nxt[0] < tf + 5e-9:
+            g2.append(nxt[0] - tf)
+    if len(g1) < 5 or len(g2) < 5:
+        fail(f"found {len(g1)} ph1->ph2 and {len(g2)} ph2->ph1 transitions, expected >= 5")
+    pef = cr("ph1e", 0.5, "fall")
+    lead = []
+    for tf in p1f:
+        before = pef[(pef <= tf + 2e-9) & (pef > tf - 5e-9)]
+        if len(before):
+            lead.append(tf - before[-1])
+    prr, prf = cr("ph1r", 0.5, "rise"), cr("ph1r", 0.5, "fall")
+    r_w = [prf[prf > r][0] - r for r in prr if np.any(prf > r)]
+    r_end = []
+    for tf in pef:
+        before = prf[(prf <= tf + 2e-9) & (prf > tf - 15e-9)]
+        if len(before):
+            r_end.append(tf - before[-1])
+    if min(len(lead), len(r_w), len(r_end), len(delay), len(high)) < 5:
+        fail("too few complete ph1/ph1e/ph1r pulses to judge")
+    if np.ptp(lead) > 0.02e-9:
+        fail(f"ph1e lead varies from cycle to cycle ({min(lead)*1e9:.3f}.."
+             f"{max(lead)*1e9:.3f} ns)")
+    edges = np.concatenate([edges_10_90(t, tran[f"v({n})"], vdd) for n in PHASES])
+    i_vdd = -np.mean(wave.period_means(t, tran["i(vdd)"], 50e-9, TCLK)[:6])
+    i_dvdd = -np.mean(wave.period_means(t, tran["i(vdvdd)"], 50e-9, TCLK)[:6])
+
+    print(f"t_delay_ns = {np.mean(delay) * 1e9:.4f}")
+    print(f"duty_ph1 = {np.mean(high) / TCLK:.4f}")
+    print(f"t_gap_min_ns = {min(min(g1), min(g2)) * 1e9:.4f}")
+    print(f"t_gap_12_ns = {min(g1) * 1e9:.4f}")
+    print(f"t_gap_21_ns = {min(g2) * 1e9:.4f}")
+    print(f"t_lead_ns = {np.mean(lead) * 1e9:.4f}")
+    print(f"t_ph1r_ns = {np.mean(r_w) * 1e9:.4f}")
+    print(f"t_ph1r_end_ns = {np.mean(r_end) * 1e9:.4f}")
+    print(f"t_edge_max_ps = {np.max(edges) * 1e12:.1f}")
+    print("clk_ok = 1")
+    print(f"i_vdd_ua = {i_vdd * 1e6:.2f}")
+    print(f"i_dvdd_ua = {i_dvdd * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()
