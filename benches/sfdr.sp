@@ -14,7 +14,7 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
-.tran 10p 1702n 0 50p
+.tran 10p 1715n 0 50p
 .control
 run
 write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)

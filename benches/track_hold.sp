@@ -19,7 +19,7 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
-.tran 10p 528n 0 50p
+.tran 10p 540n 0 50p
 .control
 run
 write track_hold.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)

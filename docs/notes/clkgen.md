@@ -24,46 +24,69 @@ Files: `ip/clkgen.spice` (the block), `benches/clkgen.sp` + `.py` (timing and cu
   low). PH1 = AD, PH1E = A2 & AD, PH1R = A2 & AD & !(NR_L & AR), PH2 = B; A2 is AB
   through 7 inverters, so the lead is R*C less a few inverters: the inverters' share
   is slightly negative and offsets part of the kit's R*C spread.
-- Drivers: NAND -> 3 stages (x1/16, x1/4, x1) for the phase, 2 stages (x1/4, x1) for
-  the complement; final NMOS widths wf1 = 36u (PH1/PH1B), wf2 = 32u (PH2/PH2B), 8u for
-  PH1E and PH1R, PMOS 3x. wf1 and wf2 are parameters of `saplow_clkgen`.
-- Bench loads (estimates until the core is final): PH1/PH1B 300 fF, PH1E/PH1EB and
-  PH1R/PH1RB 60 fF, PH2/PH2B 250 fF.
+- Drivers: NAND -> 3 stages (A1, A2, A3) for the phase, 2 stages (B1, B2) for the
+  complement; each final sized for its own real load and edge, each pre-driver a
+  quarter of the gate it drives (1:3 N:P). Finals (N/P): PH1 12u/8u, PH1B 6u/24u,
+  PH1E 6u/18u, PH1EB 13u/39u, PH1R 6u/18u, PH1RB 12u/36u, PH2 2u/6u, PH2B 4u/12u.
+  PH1 and PH1B are skewed: the edge that opens S_IN (PH1 falling, PH1B rising) has the
+  larger device; the edge that closes it is slow.
+- Edges: PH1E/PH1EB and PH1R/PH1RB <= 150 ps at every corner; PH1/PH1B and PH2/PH2B
+  relaxed to <= 1.2 ns (10-90%). Why: only PH1E/PH1EB sets the sample (S_FB opens
+  first); S_IN's first turn-off comes after S_FB is fully open (figure t_order_ns > 0);
+  PH1's fall stays <= 0.3 ns since the lead is measured on it; the non-overlap gaps are
+  measured on the loaded lines (PH1/PH2 at 10%, PH1B/PH2B at 90%: t_gap_b_ns); S_FL's
+  edge starts the hold and the whole-circuit settling row judges it.
+- Logic at minimum size (0.5u/1.5u) where no load needs more: taps, window NOR, latch
+  clocks, request gates, the A2 chain (XA8 1.5u/4.5u), LD1/LD2 (0.5u/1.5u, 2u/6u),
+  the phase NANDs (2u/3u; NAND3 3u/3u; PH2's 1u/1.5u), the shifters' output buffers.
+  The non-overlap NORs 1u/6u. AB stays 2u/8u (it drives both RC delays).
+- RC delays: AD rppd 26u/0.5u, C 5u x 5u (lead 0.39 ns at tt); AR rppd 178u/0.5u, C
+  5u x 5u (was 98.5u and 7.3u x 7.3u: the same R*C with half the charge per period).
+- Pulls RPA/RPB 400k (768u of rppd; were 100k, ~30 uA; now ~8 uA).
+- Bench loads: the real core (`saplow_core` in benches/clkgen.sp and clk_latch.sp, from
+  its own supply, inputs at 1.65 V through 50 Ohm, outputs at 1.65 V, X at 2.3 V
+  through 100k, VBN/VBNC 0.97/1.38 V) plus the top's wire loads (cparasitic 40 fF on
+  PH1, PH1B, PH2, PH2B; 30 fF on the others). The core does not make the bench slow
+  (tt: ~1.6-2 min for clkgen, ~3 min for clk_latch).
 
 ## Figures (bench clkgen, schematic of saplow_clkgen, `signoff sim`)
 
-| Figure | tt | ss_cold, VDD 3.6, DVDD 1.08 | ff_cold at 85 C, VDD 3.0, DVDD 1.32 | ss_hot | ss_cold | ff_cold | target |
+Present cut, bench with the real core's loads (benches/clkgen.sp as now):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold, VDD 3.6, DVDD 1.08 | ff_cold at 85 C, VDD 3.0, DVDD 1.32 | target |
 |---|---|---|---|---|---|---|---|
-| t_delay_ns | 3.61 | 3.68 | 3.73 | 4.89 | 4.03 | 2.74 | - |
-| duty_ph1 | 0.467 | 0.486 | 0.459 | 0.463 | 0.480 | 0.472 | ph1 ~12 ns |
-| t_gap_min_ns | 0.761 | 0.748 | 0.800 | 0.981 | 0.831 | 0.604 | >= 0.3 |
-| t_lead_ns | 0.394 | 0.460 | 0.330 | 0.474 | 0.454 | 0.323 | 0.3-0.5 |
-| t_ph1r_ns | 3.15 | 3.73 | 2.62 | 3.81 | 3.87 | 2.55 | 2.5-4 |
-| t_ph1r_end_ns | 8.26 | 8.08 | 8.68 | 7.45 | 7.80 | 9.02 | >= 4 tau = 6.4 |
-| t_edge_max_ps | 106 | 104 | 116 | 144 | 112 | 80 | <= 150 |
-| clk_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| i_vdd_ua | 801 | 868 | 749 | 678 | 664 | 955 | - |
+@@TABLE@@
 
-Runs: `signoff sim signoff/saplow.toml clkgen clk_latch --corner tt -j 2`;
-`signoff sim signoff/saplow.toml clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08`;
-`signoff sim signoff/saplow.toml clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85`;
-`signoff sim signoff/saplow.toml clkgen --corner ss_hot`;
-`signoff sim signoff/saplow.toml clkgen --corner ss_cold,ff_cold -j 2`.
-i_dvdd_ua is 1.0-1.4 uA everywhere.
+Runs: `signoff sim signoff/saplow.toml clkgen --corner tt`, `... clkgen --corner ss_hot`,
+`... --corner ss_cold`, `... --corner ff_cold` (each with `--out build/signoff/ck_after_CORNER`
+except tt), `signoff sim signoff/saplow.toml clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08`,
+`signoff sim signoff/saplow.toml clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85`.
+The tt, ss_hot and ff_cold runs were made before `rshunt=1e12` went into the bench
+(failure 10); it adds ~3 pA a node and changes no figure. i_dvdd_ua is 1.0-1.4 uA.
+clk_latch at tt (`signoff sim signoff/saplow.toml clk_latch --corner tt`, real core
+loads, present cut): runt_count = 0, n_ph1 = 14, n_ph1r_long = 4.
 
-clk_latch: runt_count = 0 at tt (n_ph1 = 14 of 18 periods, n_ph1r_long = 4), and at
-ss_hot, ss_cold, ff_cold (n_ph1 = 13, 16, 14: a TRK change 10-50 ps before CLK rises
-lands on either side of the latch's closing, whole pulses either way). The three corner
-runs used AR's resistor at 101u (now 98.5u, which touches no latch timing).
+Before (the earlier cut, wf1 = 36u, wf2 = 32u), at tt:
+- bench capacitors (the old bench: 1.34 pF of estimates): i_vdd_ua 801.3, t_gap_min
+  0.761, t_lead 0.394, t_ph1r 3.154, t_ph1r_end 8.260, t_edge_max 106 ps; clk_latch
+  runt_count 0 (n_ph1 14, n_ph1r_long 4);
+- real core loads (the new bench, `--out build/signoff/ck_before_real`): i_vdd_ua 861.3,
+  t_gap_min 0.762, t_lead 0.401, t_ph1r 3.153, t_ph1r_end 8.279, edges PH1E 120 ps,
+  PH1R 123 ps, PH1 184 ps, PH2 111 ps, t_gap_b 0.689, t_order 0.175.
+Where the 861 uA went (scratch ngspice, tt, same deck with each driver and the CLK
+shifter on its own supply): PH1/PH1B driver 296 uA, PH2/PH2B 204, PH1E/PH1EB 54,
+PH1R/PH1RB 54, CLK shifter 26, all other logic 228 (pulls ~30). The real gate loads
+draw less than C*V*f of their track-state capacitance (2.85 pF would be 375 uA): an
+off switch's gate sees little more than overlap, so the core's lines took only ~60 uA
+more than the bench's 1.34 pF of estimates. The same split of the present cut: PH1
+~175, PH2 ~60, PH1E ~55, PH1R ~50, shifter 18, logic ~140 uA (scratch, interpolated
+from the n1/n2 runs below, not run on the final cut).
 
-The spread of the lead and of ph1r over corners is that of the kit's R*C (bcs 0.81 to
-wcs 1.21): ph1r keeps ~0.05 ns (ff_cold) and ~0.13 ns (ss_cold) inside 2.5-4 ns, the
-lead ~0.02 ns inside 0.3-0.5 ns at ff_cold and ss_hot.
-
-Lever measured (scratch ngspice, tt, same deck and post, `saplow_clkgen wf1=16u
-wf2=14u`, i.e. PH1/PH2 drivers at less than half): i_vdd_ua 617 (-185 uA, -0.61 mW),
-t_edge_max_ps 161 (PH1/PH2 only; PH1E and PH1R unchanged), every other figure within
-0.1 ns of the default.
+Scratch runs on the way (ngspice on the signoff deck with the clock generator swapped,
+tt unless said): n1 (drivers resized, taps at minimum) 537 uA, lead 0.392, ph1r 3.15;
+n2 (logic at minimum, AR C 5u with R 210u, PH1/PH2 smaller) 497 uA, lead 0.33, ph1r
+3.93, and at ss_hot lead 0.364, ph1r 4.66, PH1E 143 ps, PH1RB 155 ps; n3 (AD 26u, AR
+169u, PH1E/PH1R/PH1RB up) 498 uA, lead 0.394, ph1r 2.92, ff_cold ph1r 2.41.
 
 ## Design failures (cause and fix)
 
@@ -74,7 +97,8 @@ t_edge_max_ps 161 (PH1/PH2 only; PH1E and PH1R unchanged), every other figure wi
    at all six corner and crossing cases tried), and ~100k rppd pulls on A (to VSS) and B
    (to VDD) that put the non-overlap pair in its hold state (~30 uA). Whole-circuit
    benches that include this block may meet the same failure: `noopiter` in the
-   configuration's `[spice] options` would cover them (the lead's file).
+   configuration's `[spice] options` would cover them. The whole-circuit fixture instead gives
+   first guesses (.nodeset) for the bias lines, the phases and X (design notes).
 2. Runt on PH1R: with NR_EN latched in the CLK window, NR_EN falling as CLK fell let
    PH1R re-open for 0.17 ns at the end of ph1 (A2 and AD fall well after CB). Fix: the
    NR_EN latch is transparent only while PH2 is high.
@@ -87,15 +111,32 @@ t_edge_max_ps 161 (PH1/PH2 only; PH1E and PH1R unchanged), every other figure wi
 6. ph1r at ss_cold 3.98 ns (limit 4) once the reset made each delay start full: AR's
    rppd shortened from 101u to 98.5u, centring 2.55-3.87 ns.
 
+7. ph1r 3.93 ns at tt (4.66 at ss_hot, limit 4) after AR's capacitor went from 7.3u to
+   5u square with R scaled by the area ratio (98.5u to 210u): cap_cmim's perimeter term
+   and the rppd's heads do not scale, so R*C grew ~25%. Fix: R from two runs (169u:
+   2.92 ns; 210u: 3.93 ns) set to 178u (3.12 ns at tt).
+8. Lead 0.33 ns at tt after the A2 chain, LD1/LD2 and the phase NANDs were halved and
+   PH1's driver shrunk (PH1 falls later, but the PH1E NAND drives a larger B1). Fix:
+   AD's rppd 21.5u to 26u (0.39 ns). The lead's MOS share is now more negative:
+   ss_hot less tt is 0.046 ns (was 0.08).
+9. PH1RB 155 ps and PH1E 143 ps at ss_hot with finals from a first guess of the real
+   loads (10u/30u, 5u/15u). Fix: 12u/36u and 6u/18u.
+10. Operating point at ss_cold: the present cut diverged to NaN again at ss_cold with
+   `noopiter` (gmin and source stepping and transient op all failed), with the pulls at
+   100k, 200k or 400k alike (scratch runs), where the earlier cut converged. Fix:
+   `rshunt=1e12` in the two benches' options (1 TOhm a node, ~3 pA): source stepping
+   then converges. benches/th_fixture.spice (whole circuit, not this block's file) has
+   `noopiter` only: a whole-circuit bench at ss_cold that fails its operating point
+   with this cut wants the same option (report to the lead).
+
 ## Unmet or open
 
-- Supply current: 0.80 mA at tt (2.6 mW; the whole-circuit power bench at tt showed
-  2.75 mW for an earlier cut, total 10.76 mW against the 10 mW row) with the estimated loads, against the
-  architecture's clock budget of 1.0 mW. The loads alone take C*V^2*f = 1.34 pF *
-  3.3^2 * 40 MHz = 0.58 mW; drivers that make <= 150 ps edges have a final-stage gate
-  plus drain about as large as the load, so ~1.2 mW is the floor at these edges, plus
-  the logic. The budget is wrong at 150 ps edges. The lever is wf1/wf2: S_IN (PH1) opens
-  after the sampling edge (PH1E) and S_FL (PH2) only starts the hold, so their edges
-  need not be 150 ps; only PH1E's edge sets the sampling instant.
-- The phases are not yet loaded by ip/core.spice: the loads are bench estimates.
+- Supply current 0.50 mA at tt in the bench with the real loads (goal ~0.45 mA): about
+  0.2 mA of it is the core's gate charge itself. Levers not taken: PH1R/PH1RB relaxed
+  like PH1 (S_BY's edge ends the plain auto-zero >= 6.4 ns before the sample, but the
+  brief keeps it at 150 ps; ~25 uA), the AB/A2/AD path at minimum with a re-trim of
+  the lead (~10-15 uA), PMOS 2x instead of 3x in the logic (~15-20 uA, re-trim of the
+  lead and gaps).
+- ph1r at ff_cold is 2.58 ns against 2.5 (ss_cold @@SSC@@): the RC corner spread leaves
+  ~0.1 ns each side.
 - No layout.

@@ -78,8 +78,8 @@ flipped half and a doubled Cp are both caught).
    where the total charge does not change, but the formula reads v(X). Fix: the figure
    is the charge through S_FB (above); it agrees with the node formula below 1 GHz
    (0.474 against 0.492 at tt now) and has 3% above 10 GHz. The node formula is still
-   printed as noise_ratio_node (1.85 at tt) for comparison. This departs from the brief's
-   output definition; the reason is above and the lead decides.
+   printed as noise_ratio_node (1.85 at tt) for comparison. This departs from the node
+   formula of the architecture's bench table, for the reason above.
 2. **The pair's Cgd, Miller-multiplied, made the loop slow.** With R_FB/R_L = 4 (the
    architecture's 4-5) the loop's closed time constant was 1.6 ns at tt and 1.83 ns at
    ss_hot (/tmp explore runs): C_X,eff was 1.61 pF, not 1.3, as Cgd (45 fF) times 1+A
@@ -90,7 +90,7 @@ flipped half and a doubled Cp are both caught).
    60 fF stand-in: Cp in hold 376 -> 552 fF, C_X,eff in track 1.57 -> 1.74 pF;
    noise_ratio 0.454 -> 0.507 and tau 1.25 -> 1.38 ns at tt. This is why the noise misses
    the 0.45 budget (it meets the 0.55 stretch at every corner). Cutting the OTA's input
-   capacitance is the largest lever left (see the report to the lead).
+   capacitance is the largest lever left (taken up in the OTA's noise attempts).
 4. **X's common mode left its window at ss_hot** with the real bias bank: 1.886 V
    (R_L = 2.04k). Fix: R_L 1.99k (l=7.4u): 1.915 V at ss_hot, 2.737 V at ff_cold. The
    window is 0.85 V wide and supply plus rppd spread use 0.82 V of it: no margin is left

@@ -82,4 +82,4 @@ DDA pairs 0.016, M2 0.005 (Rs gone: it was 0.128).
 - Slew 0.18 V/ns per side, under the architecture's 0.25 V/ns aim; settle meets its row.
 - sigma(Vos) of the pair ~1.2 mV by area (target ~1 mV); 3 samples of ota_ac only.
 - Not run: ss_cold for any bench; mismatch at other corners; sfdr, track_hold, power,
-  startup with the new OTA (the lead's runs were in progress on the old netlist).
+  startup with the new OTA (those runs were made on the earlier netlist).

@@ -94,7 +94,7 @@ so the noise transconductance of the loads falls against gm1), and the noise ban
 ## Changes to track_noise (no change of its figures)
 
 The circuit of track_noise.sp moved into `benches/core_static.spice` with its comments
-(the node formula's E sources and cpcs stay in track_noise.sp); its post's helpers became
+(the node formula's E sources and cpcs stay in track_noise.sp); its post's shared code became
 functions (`density`, `leaf_sources`, `checked_sources`, `group_powers`, `flicker_power`,
 `cs_at_corner`, `common_mode`, `sampled_density`) raising `NoiseError`. The OTA's supply
 now passes through a 0 V ammeter (Vota), so `i(vdd)` in track_noise_op.raw (written, not

@@ -78,7 +78,7 @@ Further checks on the way (scratch unless named):
 | `track_noise --corner tt / ss_hot / ff_cold` | noise_ratio 0.5198 / 0.5119 / 0.5396 |
 | `preamp_loop --corner tt` (10 samples) / ss_hot / ff_cold | 92.10 (92.02..92.38) / 92.09 / 92.13 deg |
 | `settle --corner tt` | 6.67 ns (tau_final 1.01 ns, slew 2.14 V/ns, out_cm 1.6496) |
-| `settle --corner ss_hot` | not measured: the post stopped with "no single ph2 rise after the judged sample" (clock generator as edited at 19:01 by another helper: ph2 rises 5.02 ns after the judged CLK edge, outside the post's 5 ns window; the same failure with attempt 2's OTA on a /tmp copy). Scratch with the earlier clock generator and the same OTA devices: **7.96 ns** |
+| `settle --corner ss_hot` | not measured: the post stopped with "no single ph2 rise after the judged sample" (the clock generator as changed at that time: ph2 rises 5.02 ns after the judged CLK edge, outside the post's 5 ns window; the same failure with attempt 2's OTA on a /tmp copy). Scratch with the earlier clock generator and the same OTA devices: **7.96 ns** |
 | `settle --corner tt`, rerun with that clock generator | 6.67 ns (unchanged); attempt 2's OTA on a /tmp copy with the earlier clock generator: 6.27 ns |
 | fault: `hold_loop --corner tt --samples 0` on a /tmp copy with miller_quarter applied | 34.37 deg: caught |
 

@@ -1,0 +1,120 @@
+# Saplow design notes: each failure met, its cause and its fix
+
+Every figure here is from the schematic (the blocks in `ip/` with the analog top's
+estimated wire loads), run by `signoff sim signoff/saplow.toml BENCH --corner C` unless
+the entry names another run; "scratch" means plain ngspice on a copy of such a run with
+the change stated. Noise figures are estimates from .noise. The block notes in
+`docs/notes/` hold the sizes, operating points and figures behind each entry.
+
+## Where the plan was changed
+
+- **R_FB/R_L = 2.85, not 4 to 5** (core). With R_FB/R_L = 4 the noise loop's time
+  constant was 1.6 ns at tt and 1.83 ns at ss_hot (scratch): the pair's Cgd times
+  (1 + A) adds ~0.4 pF to C_X, so 4 time constants no longer fit between the end of
+  ph1r and the sampling edge. Neutralising capacitors cut tau by 12-18% but raised the
+  noise by 4-6% and added Cp in hold. Fix: R_FB/R_L = 2.85: tau 1.34 ns at tt, 1.57 ns
+  at ss_hot (5.4 tau before the edge).
+- **The sampled noise is read as the charge that crosses S_FB, not as
+  v(P) - (1+Cp/Cs)*v(X)** (track_noise). The node formula integrated to 100 GHz gave
+  0.90 with a 60 fF OTA stand-in, 60% of it above 1 GHz, and 1.85 with the real OTA:
+  the pair's gate resistance and induced gate noise, and Cgd's far plate on Y, move
+  charge within the X island, whose total the formula does not see. At the sampling
+  edge S_FB is the only path onto the island, so the bench closes an identical copy of
+  S_FB with a 0 V ammeter and integrates its current. The two agree below 1 GHz (0.474
+  against 0.492 at tt); a passive sampler with a known answer checks the read-out
+  (tests/test_island_charge.py: 1.302 against 1.300). The node formula is still
+  printed (noise_ratio_node).
+- **The clock budget of 1.0 mW does not hold at 150 ps edges** (clkgen): the phase
+  loads alone take C*V^2*f ~0.6 mW with the bench's estimates and ~1.1 mW with the
+  core's real gates (PH1B alone is 1.5 pF: S_IN's two 400u PMOS), and drivers that make
+  150 ps edges are about as large again. See the power entry below.
+- **beta = 0.64, not 0.72-0.75** (hold loop). X carries ~0.55 pF besides Cs: the OTA's
+  pair, the preamp's pair, the switches' junctions and wire. The OTA was sized against
+  the measured beta (hold loop 166.5 MHz, 69.0 deg at tt).
+
+## Core and preamp
+
+1. **The OTA loaded X four times more than the core's stand-in** (60 fF): Cp in hold
+   376 -> 552 fF, noise_ratio 0.454 -> 0.507, tau 1.25 -> 1.38 ns at tt. Fix: the
+   benches carry the real OTA; the OTA's pair was later made smaller (OTA entry 7).
+2. **X's common mode left its window at ss_hot** with the real bias bank: 1.886 V
+   (R_L = 2.04 k). Fix: R_L = 1.99 k: 1.915 V at ss_hot, 2.737 V at ff_cold. Supply and
+   rppd spread use 0.82 V of the 0.85 V window; mismatch (sigma ~20 mV) is not covered.
+3. **A false hold operating point with 1 GOhm** (track_noise's Cp read-out, OTA open
+   loop): X converged to 1.46 V against a 2.30 V source. Fix: 1 MOhm for that run (only
+   the reactive part of X's admittance is read) and a check of X on every hold run.
+4. **ngspice's per-device noise needs pts_per_summary** (the trailing 1 on .noise);
+   without it the integrated plot holds only totals. The posts also check that the
+   sources add up to the total within 2%.
+5. **`ln` is a function in ngspice expressions**: a parameter named ln broke every TG
+   instance; the lengths are lnmos and lpmos.
+
+## Hold OTA and bias bank
+
+1. **Hold loop 129 MHz / 55.7 deg with Rz = 0.5 k**: the Miller zero sat far above the
+   output pole (~270 MHz). Fix: Rz near the crossover (first cut 1.2 k: 177 MHz, 70.3 deg).
+2. **An uncascoded tail would run ~20% high** (the bias unit's ~25 %/V channel-length
+   modulation at the tail's 1.3 V against the reference's 0.45 V), a ~0.3 V output
+   common-mode error through the CMFB. Fix: a cascoded tail with a local cascode bias.
+3. **cmfb_loop cut at the DDA's gates read a return ratio at ~180 deg below 100 kHz**:
+   a second, positive common-mode path through Cs and the floating X was outside that
+   cut. Fix: the probe cuts the output wires with the DDA's sense gates on the far side,
+   so every common-mode path is cut: 73.1 deg (first cut), 71.6 deg now.
+4. **total_noise 272.7 uV against 200 uV** (first OTA, tt, 85 C): the OTA was 87% of the
+   noise power, M9 (first-stage loads) alone 0.32. Fix, attempt 2: degenerated M9,
+   less pair degeneration, Cc 1.2 pF: 209.8 uV. Attempt 3: no pair degeneration, a
+   smaller pair (less load on X), Cc 1.7 pF with Rz set for it, no added current:
+   183.3 uV at tt, 181.4 at ss_hot, 188.6 at ff_cold. Records: docs/records/.
+5. **Output common mode 17-27 mV high with degenerated loads**: rppd's end resistance
+   does not scale with length, so a long RA against a short R9 was not the intended
+   ratio. Fix: the ratio in whole resistor units (six in parallel against one).
+6. **cmfb_loop 44.5 deg with M9 at L = 1 u** (scratch): node A's pole fell to the
+   CMFB's crossover. Fix: L = 0.6 u.
+7. **Current-buffer compensation raised the noise to 288 uV** (scratch): the cascode's
+   noise reached the first-stage output undegenerated. Fix: kept Miller + Rz; Rz's
+   share (kT/C_L-like once gm2*Rz > 1) was cut by the larger Cc instead.
+8. **A minimum-length pair tripled the offset** (ota_ac, 3 samples: -7.05..+3.59 mV):
+   the kit's mismatch draws a length error per device that does not scale with area.
+   Fix: L = 0.6 u, W = 112 u (-2.70..+1.06 mV over 3 samples).
+9. **Settle 10.77 ns at ss_hot with Rz 0.68 k** (scratch): the Miller zero fell below
+   the loop's crossover at ss_hot, a slow pole-zero doublet. Fix: Rz 0.6 k and no pair
+   degeneration: 7.96 ns at ss_hot (scratch).
+
+## Clock generator
+
+1. **Operating point**: ngspice's first Newton step from all-zero diverged to NaN on
+   this many gain stages and poisoned the stepping after it. Fix: `.options noopiter`
+   in the clock benches and weak rppd pulls that put the non-overlap pair in its hold
+   state.
+2. **A 0.17 ns runt on PH1R** when NR_EN fell as CLK fell (the NR_EN latch was open in
+   CLK's low window while A2 and AD still fell). Fix: the NR_EN latch is transparent
+   only while PH2 is high.
+3. **ph1r 0.4 ns longer after a period without track** (the ph1r delay capacitor only
+   93% recharged). Fix: a reset PMOS recharges it while A is low.
+4. **Complement edges of 153 ps** from a fanout-8 pre-driver. Fix: fanout 4.
+5. **A 0.83 ns ph1e lead** from a 4-inverter delay cell, inverter-dominated. Fix: an
+   rppd-C delay driven directly, with matching inverters in the early path: the lead
+   follows the kit's R*C (0.33-0.47 ns over the corners and crossings run).
+
+## Whole circuit (analog top and its benches)
+
+1. **The whole circuit found no operating point** ('singular matrix' at the bias bank's
+   input resistor in the first Newton step; gmin and source stepping failed once the
+   clock generator was in the matrix), with CLK high or low at t = 0. With CLK low, X
+   (in hold) has no DC path at all. Fix: the fixture starts with CLK high (track, X on
+   its DC path) and gives first guesses (.nodeset) for the bias lines, the phases and X.
+2. **53 mV of false error at full scale** (track_hold, tt): the held output was read
+   0.1 ns before ph2 fell, but PH2B comes one driver stage ahead of PH2 and starts S_OR
+   and the OTA's reset, so the output was already collapsing. Fix: read 0.2 ns before
+   the earlier of ph2 falling and ph2b rising (benches/holds.py): 1.18 mV at tt.
+3. **The start-up bench timed out at 30 minutes** (3.5 us of the whole circuit from
+   0 V at reltol 1e-4). Fix: 2.5 us at reltol 1e-3 (a held output moves by ~0.6 mV at
+   1e-3, measured on the sfdr deck: nothing against a 5% band) and 60 minutes allowed.
+4. **68 mV rms "error" between the held samples and the input at ph1e's fall** (sfdr,
+   tt): an aperture delay, not an error. The track loop's residual on X is in
+   quadrature with the input (V_X ~ j*w*Cs/G_M,eff*V_in), so the held value lags the
+   edge by about (1+Cp/Cs)*Cs/G_M,eff = 1.6 ns. Fix in the post: fit the delay and print
+   it (1.61 ns) with the rms that is left (2.6 mV, mostly the 0.4% gain error).
+5. **The settle post lost the judged ph2 rise** when the clock generator's delay grew:
+   it looked within 5 ns of CLK's edge, and ph2 rose 5.02 ns after it. Fix: the first
+   ph2 rise within half a period after the judged sampling edge.
