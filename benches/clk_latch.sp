@@ -13,7 +13,9 @@
 * runt_count, n_ph1 and n_ph1r_short, and fails when runt_count is not 0.
 .include ../ip/clkgen.spice
 * see benches/clkgen.sp: gmin stepping at once
-.options noopiter
+* rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
+* ss_cold with the smaller logic of the present cut (docs/notes/clkgen.md, failure 10).
+.options noopiter rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -31,15 +33,36 @@ Rnr nrs nren 1k
 
 Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b saplow_clkgen
 
-* bench loads: estimated switch-gate capacitance of each phase line (as benches/clkgen.sp)
-Cph1 ph1 0 300f
-Cph1b ph1b 0 300f
-Cph1e ph1e 0 60f
-Cph1eb ph1eb 0 60f
-Cph1r ph1r 0 60f
-Cph1rb ph1rb 0 60f
-Cph2 ph2 0 250f
-Cph2b ph2b 0 250f
+* Loads: the real core (saplow_core, its switch gates on the phase lines) from its own
+* supply VDDC (so i(vdd) is the clock generator's alone), with its inputs at 1.65 V
+* through 50 Ohm (the source), its outputs held at 1.65 V, X held near its track voltage
+* (2.3 V) through 100 kOhm (in hold X has no DC path of its own), VBN/VBNC from DC
+* sources at 0.97 V and 1.38 V; plus the analog top's wire loads on the phase lines (the
+* kit's cparasitic, as in ip/th.spice: 40 fF on PH1, PH1B, PH2, PH2B, 30 fF on the
+* others). Measured gate loads at tt, track (core's designer, AC at 1 MHz): PH1 457 fF,
+* PH1B 1535 fF, PH1E 6, PH1EB 127, PH1R 5, PH1RB 59, PH2 101, PH2B 276 fF.
+.include ../ip/core.spice
+Vddc vddc 0 {vdd}
+Vcm vcm 0 1.65
+Rinp vcm inp 50
+Rinn vcm inn 50
+Voutp outp 0 1.65
+Voutn outn 0 1.65
+Vx vx 0 2.3
+Rxp vx xp 100k
+Rxn vx xn 100k
+Vbn vbn 0 0.97
+Vbnc vbnc 0 1.38
+Xcore vddc 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ saplow_core
+Xwp1 ph1 0 cparasitic c=40f
+Xwp1b ph1b 0 cparasitic c=40f
+Xwp2 ph2 0 cparasitic c=40f
+Xwp2b ph2b 0 cparasitic c=40f
+Xwp1e ph1e 0 cparasitic c=30f
+Xwp1eb ph1eb 0 cparasitic c=30f
+Xwp1r ph1r 0 cparasitic c=30f
+Xwp1rb ph1rb 0 cparasitic c=30f
 
 .save v(clk) v(trk) v(nren) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b)
 .tran 10p 480n 0 40p

@@ -12,6 +12,16 @@ after 25 ns (the first period is start-up). Levels: CLK at DVDD/2; phases at VDD
   t_ph1r_ns      PH1R high time at 50% (mean)
   t_ph1r_end_ns  PH1R falling 50% to PH1E falling 50% (mean)
   t_edge_max_ps  the slowest 10-90% edge of any phase line, rising or falling
+  t_edge_ph1e_ps the slowest edge of PH1E/PH1EB (the sampling edge: <= 150 ps)
+  t_edge_ph1r_ps the slowest edge of PH1R/PH1RB (<= 150 ps)
+  t_edge_ph1_ps  the slowest edge of PH1/PH1B (S_IN; relaxed bound, see ip/clkgen.spice)
+  t_edge_ph2_ps  the slowest edge of PH2/PH2B (S_FL, S_YS, S_OR; relaxed bound)
+  t_gap_b_ns     the smaller gap of the complements (S_IN's and S_FL's PMOS gates),
+                 worst over the record: PH1B rising 90% to PH2B falling 90%, and PH2B
+                 rising 90% to PH1B falling 90% (the PMOS lines' "fully off" level)
+  t_order_ns     S_IN starts to open after S_FB is fully open (worst period): the
+                 earlier of PH1 falling 90% and PH1B rising 10%, less the later of PH1E
+                 falling 10% and PH1EB rising 90%; > 0 keeps the sample set by PH1E/PH1EB
   clk_ok         1 when every phase line toggled once a period with full swing
   i_vdd_ua       VDD current averaged over the whole periods 50-200 ns
   i_dvdd_ua      DVDD current, same periods
@@ -123,7 +133,30 @@ def main():
     if np.ptp(lead) > 0.02e-9:
         fail(f"ph1e lead varies from cycle to cycle ({min(lead)*1e9:.3f}.."
              f"{max(lead)*1e9:.3f} ns)")
-    edges = np.concatenate([edges_10_90(t, tran[f"v({n})"], vdd) for n in PHASES])
+    def gap_pairs(off_name, off_lvl, off_kind, on_name, on_lvl, on_kind):
+        out = []
+        on = cr(on_name, on_lvl, on_kind)
+        for tf in cr(off_name, off_lvl, off_kind):
+            nxt = on[(on > tf - 5e-9) & (on < tf + 5e-9)]
+            if len(nxt):
+                out.append(nxt[0] - tf)
+        return out
+    gb = (gap_pairs("ph1b", 0.9, "rise", "ph2b", 0.9, "fall") +
+          gap_pairs("ph2b", 0.9, "rise", "ph1b", 0.9, "fall"))
+    order = []
+    e_f, eb_r = cr("ph1e", 0.1, "fall"), cr("ph1eb", 0.9, "rise")
+    s_f, sb_r = cr("ph1", 0.9, "fall"), cr("ph1b", 0.1, "rise")
+    for t0 in pef:
+        def near(c):
+            c = c[(c > t0 - 2e-9) & (c < t0 + 3e-9)]
+            return c[0] if len(c) else None
+        vals = [near(c) for c in (e_f, eb_r, s_f, sb_r)]
+        if None not in vals:
+            order.append(min(vals[2], vals[3]) - max(vals[0], vals[1]))
+    if len(gb) < 5 or len(order) < 5:
+        fail("too few complement or ph1e/ph1 transitions to judge")
+    edge = {n: np.max(edges_10_90(t, tran[f"v({n})"], vdd)) for n in PHASES}
+    edges = np.array(list(edge.values()))
     i_vdd = -np.mean(wave.period_means(t, tran["i(vdd)"], 50e-9, TCLK)[:6])
     i_dvdd = -np.mean(wave.period_means(t, tran["i(vdvdd)"], 50e-9, TCLK)[:6])
 
@@ -136,6 +169,10 @@ def main():
     print(f"t_ph1r_ns = {np.mean(r_w) * 1e9:.4f}")
     print(f"t_ph1r_end_ns = {np.mean(r_end) * 1e9:.4f}")
     print(f"t_edge_max_ps = {np.max(edges) * 1e12:.1f}")
+    for pair in ("ph1e", "ph1r", "ph1", "ph2"):
+        print(f"t_edge_{pair}_ps = {max(edge[pair], edge[pair + 'b']) * 1e12:.1f}")
+    print(f"t_gap_b_ns = {min(gb) * 1e9:.4f}")
+    print(f"t_order_ns = {min(order) * 1e9:.4f}")
     print("clk_ok = 1")
     print(f"i_vdd_ua = {i_vdd * 1e6:.2f}")
     print(f"i_dvdd_ua = {i_dvdd * 1e6:.2f}")

@@ -40,7 +40,7 @@ Files: `ip/clkgen.spice` (the block), `benches/clkgen.sp` + `.py` (timing and cu
   clocks, request gates, the A2 chain (XA8 1.5u/4.5u), LD1/LD2 (0.5u/1.5u, 2u/6u),
   the phase NANDs (2u/3u; NAND3 3u/3u; PH2's 1u/1.5u), the shifters' output buffers.
   The non-overlap NORs 1u/6u. AB stays 2u/8u (it drives both RC delays).
-- RC delays: AD rppd 26u/0.5u, C 5u x 5u (lead 0.39 ns at tt); AR rppd 178u/0.5u, C
+- RC delays: AD rppd 26.7u/0.5u, C 5u x 5u (lead ~0.40 ns at tt); AR rppd 178u/0.5u, C
   5u x 5u (was 98.5u and 7.3u x 7.3u: the same R*C with half the charge per period).
 - Pulls RPA/RPB 400k (768u of rppd; were 100k, ~30 uA; now ~8 uA).
 - Bench loads: the real core (`saplow_core` in benches/clkgen.sp and clk_latch.sp, from
@@ -55,16 +55,37 @@ Present cut, bench with the real core's loads (benches/clkgen.sp as now):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold, VDD 3.6, DVDD 1.08 | ff_cold at 85 C, VDD 3.0, DVDD 1.32 | target |
 |---|---|---|---|---|---|---|---|
-@@TABLE@@
+| t_delay_ns | 4.049 | 5.548 | 4.5569 | 3.0329 | 4.1748 | 4.1466 | - |
+| duty_ph1 | 0.4586 | 0.4476 | 0.4682 | 0.4674 | 0.4761 | 0.4505 | ph1 ~12 ns |
+| t_gap_min_ns | 0.6321 | 0.8485 | 0.703 | 0.4775 | 0.619 | 0.6633 | >= 0.3 |
+| t_lead_ns | 0.4069 | 0.4568 | 0.4552 | 0.3558 | 0.4994 | 0.311 | 0.3-0.5 |
+| t_ph1r_ns | 3.11 | 3.6972 | 3.7672 | 2.5659 | 3.6335 | 2.6217 | 2.5-4 |
+| t_ph1r_end_ns | 8.1414 | 7.3119 | 7.7068 | 8.8993 | 7.9701 | 8.5304 | >= 6.4 |
+| t_edge_ph1e_ps | 99 | 136.2 | 107.3 | 73.2 | 101.8 | 111.6 | <= 150 |
+| t_edge_ph1r_ps | 104.5 | 143.4 | 113.2 | 76.8 | 107.1 | 111.2 | <= 150 |
+| t_edge_ph1_ps | 793.5 | 1109.8 | 793.8 | 587.7 | 672 | 1028.6 | <= 1200 |
+| t_edge_ph2_ps | 478.6 | 661.2 | 506.8 | 354.7 | 459.8 | 559.4 | <= 1200 |
+| t_gap_b_ns | 0.3641 | 0.4281 | 0.3549 | 0.3097 | 0.3606 | 0.3519 | > 0 |
+| t_order_ns | 0.1759 | 0.1507 | 0.2134 | 0.1765 | 0.2572 | 0.0748 | > 0 |
+| clk_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| i_vdd_ua | 498.63 | 434.33 | 425.58 | 575.03 | 533.65 | 470.41 | ~450 at tt |
 
 Runs: `signoff sim signoff/saplow.toml clkgen --corner tt`, `... clkgen --corner ss_hot`,
-`... --corner ss_cold`, `... --corner ff_cold` (each with `--out build/signoff/ck_after_CORNER`
-except tt), `signoff sim signoff/saplow.toml clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08`,
+`... --corner ss_cold`, `... --corner ff_cold` (each with `--out build/signoff/ck_final_CORNER`), `signoff sim signoff/saplow.toml clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08`,
 `signoff sim signoff/saplow.toml clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85`.
-The tt, ss_hot and ff_cold runs were made before `rshunt=1e12` went into the bench
-(failure 10); it adds ~3 pA a node and changes no figure. i_dvdd_ua is 1.0-1.4 uA.
-clk_latch at tt (`signoff sim signoff/saplow.toml clk_latch --corner tt`, real core
-loads, present cut): runt_count = 0, n_ph1 = 14, n_ph1r_long = 4.
+All six with the final sizes (AD 26.7u) and `rshunt=1e12` in the bench. The lead is
+0.311 at the ff crossing and 0.4994 at the ss crossing: inside the window by 11 ps and
+0.6 ps (failure 11). i_dvdd_ua is 1.0-1.4 uA.
+clk_latch (real core loads, final sizes): runt_count = 0 at tt (n_ph1 = 14,
+n_ph1r_long = 4; `signoff sim signoff/saplow.toml clk_latch --corner tt --out
+build/signoff/ck_final_latch_tt`), and at ss_hot, ss_cold and ff_cold (n_ph1 = 14, 16,
+14; `--corner CORNER --out build/signoff/ck_final_latch_CORNER`); not run at the two
+crossings.
+
+Whole circuit (`signoff sim signoff/saplow.toml power --corner tt --out
+build/signoff/ck_final_power_tt`, final sizes): p_mw = 9.6653 (row: at most 10),
+p_clkgen_mw = 1.6599 (503 uA); core 3.2462, OTA 4.6105, bias 0.1473 mW. The earlier
+cut gave 10.76 mW with 2.75 mW in the clock generator.
 
 Before (the earlier cut, wf1 = 36u, wf2 = 32u), at tt:
 - bench capacitors (the old bench: 1.34 pF of estimates): i_vdd_ua 801.3, t_gap_min
@@ -129,6 +150,12 @@ n2 (logic at minimum, AR C 5u with R 210u, PH1/PH2 smaller) 497 uA, lead 0.33, p
    `noopiter` only: a whole-circuit bench at ss_cold that fails its operating point
    with this cut wants the same option (report to the lead).
 
+11. Lead 0.298 ns (limit 0.3) at ff, 85 C, VDD 3.0 V, DVDD 1.32 V with AD's rppd at 26u
+   (ss, -40 C, 3.6 V: 0.484; the cut's lead moves more with VDD than the earlier
+   cut's, 0.330-0.460, since the PH1E NAND now drives the larger share of its load).
+   Fix: 26.7u, centring the span (0.186 ns of the 0.2 ns window). Making the PH1E
+   NAND stronger to shrink the VDD dependence is the better fix, not yet made.
+
 ## Unmet or open
 
 - Supply current 0.50 mA at tt in the bench with the real loads (goal ~0.45 mA): about
@@ -137,6 +164,6 @@ n2 (logic at minimum, AR C 5u with R 210u, PH1/PH2 smaller) 497 uA, lead 0.33, p
   brief keeps it at 150 ps; ~25 uA), the AB/A2/AD path at minimum with a re-trim of
   the lead (~10-15 uA), PMOS 2x instead of 3x in the logic (~15-20 uA, re-trim of the
   lead and gaps).
-- ph1r at ff_cold is 2.58 ns against 2.5 (ss_cold @@SSC@@): the RC corner spread leaves
+- ph1r at ff_cold is 2.58 ns against 2.5 (ss_cold 3.77): the RC corner spread leaves
   ~0.1 ns each side.
 - No layout.
