@@ -2,15 +2,18 @@
 sfdr, settle and latch.
 
 A sample is taken when ph1e falls through VDD/2 (S_FB opens: the charge on X is
-frozen). Its hold ends when ph2 falls or, earlier, when ph2b rises (PH2B, one driver
-stage ahead of PH2, starts S_OR and the OTA's reset); the held output is read READ_EARLY
-before that instant, as the next stage would sample it.
+frozen). Its hold ends when the first of the lines that end it starts to move: ph2
+leaving 90% of VDD as it falls, or ph2b leaving 10% as it rises (PH2 and PH2B open
+S_FL and close S_OR and the OTA's reset, and couple into the outputs through those
+switches' gates from the start of their edges, ~0.3 ns before their 50% points with
+the slower edges). The held output is read READ_EARLY before that instant, as the next
+stage would sample it.
 """
 import numpy as np
 
 from meas import wave
 
-READ_EARLY = 0.2e-9
+READ_EARLY = 0.1e-9
 
 
 class HoldError(ValueError):
@@ -27,11 +30,11 @@ def sampling_edge(tran, vdd, near, window):
 
 
 def hold_end(tran, vdd, edge, period):
-    """The end of the hold that follows the sampling edge: the earlier of ph2 falling
-    and ph2b rising, within one period of the edge."""
+    """The end of the hold that follows the sampling edge: the earlier of ph2 leaving
+    90% of VDD (falling) and ph2b leaving 10% (rising), within one period of the edge."""
     t = tran.scale
-    ends = np.concatenate((wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "fall"),
-                           wave.crossings(t, tran["v(xth.ph2b)"], vdd / 2, "rise")))
+    ends = np.concatenate((wave.crossings(t, tran["v(xth.ph2)"], 0.9 * vdd, "fall"),
+                           wave.crossings(t, tran["v(xth.ph2b)"], 0.1 * vdd, "rise")))
     ends = ends[(ends > edge) & (ends < edge + period)]
     if not len(ends):
         raise HoldError(f"no end of hold within a period after the edge at {edge * 1e9:.2f} ns")

@@ -1,9 +1,11 @@
 * sfdr: whole-circuit SFDR on a 64-point coherent record (rows sfdr, sfdr_stretch)
 *
-* Figure sfdr_db: 64 held outputs, read at the end of each hold (0.2 ns before the
-* earlier of ph2 falling and ph2b rising), with 15 cycles of 9.375 MHz (15/64 of 40 MS/s), 2 Vppd at the source;
-* rectangular window; SFDR over every bin but DC. Four warm-up samples come first
-* (CLK falls at 25 ns * m; the record is m = 5..68, 125 ns to 1700 ns).
+* Figure sfdr_db: 64 held outputs, read at the end of each hold (0.1 ns before ph2 or
+* ph2b starts its end-of-hold edge), with 15 cycles of 9.375 MHz (15/64 of 40 MS/s),
+* 2 Vppd at the source; rectangular window; SFDR over every bin but DC. Four warm-up
+* samples come first (CLK falls at 12.55 + 25m ns; the record is m = 4..67, 112.55 ns
+* to 1687.55 ns; the run goes on to 1715 ns so that the last hold ends inside it at the
+* slow corners).
 * The core is the schematic here: the specification binds SFDR on the extracted
 * core, which is not drawn yet (signoff/pending says so).
 .include th_fixture.spice

@@ -5,7 +5,7 @@
 * edge|, over 8 DC levels from -0.9 to +0.9 V differential, in mV.
 * Each level is applied in a hold phase (at 118 + 50j ns) and sampled twice; the
 * second sample (CLK falling at 162.55 + 50j ns) is judged, read at the end of its hold
-* (0.2 ns before the earlier of ph2 falling and ph2b rising, ~175 + 50j ns).
+* (0.1 ns before ph2 or ph2b starts its end-of-hold edge, ~175 + 50j ns).
 * The post (benches/track_hold.py) finds the edges on the phase lines themselves.
 .include th_fixture.spice
 

@@ -95,6 +95,23 @@ the change stated. Noise figures are estimates from .noise. The block notes in
 5. **A 0.83 ns ph1e lead** from a 4-inverter delay cell, inverter-dominated. Fix: an
    rppd-C delay driven directly, with matching inverters in the early path: the lead
    follows the kit's R*C (0.33-0.47 ns over the corners and crossings run).
+6. **The power row missed: 10.76 mW** (power, tt), 2.75 mW of it in the clock
+   generator, whose drivers were sized for 150 ps edges on estimated loads and whose
+   logic was larger than its loads needed. Fix: each final driver sized for its own
+   real line (the clock benches now load the phases with the core), the larger device
+   on the edge that opens a switch, slow edges only where a switch closes (PH1/PH1B
+   and PH2B up to 1.2 ns; PH1E, PH1R and PH1's fall stay fast), minimum-size logic,
+   400 kOhm pulls: 0.50 mA, 9.67 mW for the whole circuit at tt.
+7. **The held output moved before the end of the hold at ss_hot** (sfdr, ss_hot: 4%
+   gain error, 50.9 dB) once PH2's driver was made small: PH2 is also the PMOS gate of
+   S_OR and of the OTA's reset, so a 0.66 ns fall began shorting the outputs ~0.5 ns
+   before PH2's 50% point. Fix: PH2's fall kept fast (6u NMOS final).
+8. **Operating point at ss_cold diverged to NaN** in the clock benches after the logic
+   was made smaller. Fix: `rshunt=1e12` with `noopiter` in those benches.
+9. **A ph1r of 3.93 ns at tt and a lead of 0.298 ns at the fast crossing** after the
+   delay capacitor and the logic were resized (cap_cmim's perimeter term and the
+   rppd's heads do not scale with size). Fix: both delay resistors re-trimmed from two
+   runs each: ph1r 2.57-3.77 ns, lead 0.311-0.499 ns over the corners and crossings.
 
 ## Whole circuit (analog top and its benches)
 
@@ -106,7 +123,12 @@ the change stated. Noise figures are estimates from .noise. The block notes in
 2. **53 mV of false error at full scale** (track_hold, tt): the held output was read
    0.1 ns before ph2 fell, but PH2B comes one driver stage ahead of PH2 and starts S_OR
    and the OTA's reset, so the output was already collapsing. Fix: read 0.2 ns before
-   the earlier of ph2 falling and ph2b rising (benches/holds.py): 1.18 mV at tt.
+   the earlier of ph2 falling and ph2b rising: 1.18 mV at tt. Later, with PH2B's rise
+   slowed to save clock power, the outputs moved ~0.3 ns before the 50% points
+   (track_hold at ss_hot: 25.7 mV, the output bumping 77 mV as PH2 and PH2B began
+   their edges). Fix: the hold ends when the first of them starts its edge (ph2 below
+   90% or ph2b above 10% of VDD), and the output is read 0.1 ns before that
+   (benches/holds.py): 2.38 mV at ss_hot (function row: 5 mV).
 3. **The start-up bench timed out at 30 minutes** (3.5 us of the whole circuit from
    0 V at reltol 1e-4). Fix: 2.5 us at reltol 1e-3 (a held output moves by ~0.6 mV at
    1e-3, measured on the sfdr deck: nothing against a 5% band) and 60 minutes allowed.

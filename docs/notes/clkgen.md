@@ -146,9 +146,9 @@ n2 (logic at minimum, AR C 5u with R 210u, PH1/PH2 smaller) 497 uA, lead 0.33, p
    `noopiter` (gmin and source stepping and transient op all failed), with the pulls at
    100k, 200k or 400k alike (scratch runs), where the earlier cut converged. Fix:
    `rshunt=1e12` in the two benches' options (1 TOhm a node, ~3 pA): source stepping
-   then converges. benches/th_fixture.spice (whole circuit, not this block's file) has
-   `noopiter` only: a whole-circuit bench at ss_cold that fails its operating point
-   with this cut wants the same option (report to the lead).
+   then converges. The whole-circuit fixture (benches/th_fixture.spice) takes its
+   operating point in track with first guesses (.nodeset) instead; a whole-circuit
+   bench that fails its operating point with this cut would want the same option.
 
 11. Lead 0.298 ns (limit 0.3) at ff, 85 C, VDD 3.0 V, DVDD 1.32 V with AD's rppd at 26u
    (ss, -40 C, 3.6 V: 0.484; the cut's lead moves more with VDD than the earlier
