@@ -4,7 +4,8 @@
 * every block's supply current (the bias currents it carries) and the output common
 * mode stay within 5% of their final values, each taken as a mean over a clock
 * period; final = the mean of the last four periods of the 2.5 us run. The clock runs
-* throughout; the input rests at VCM. The run starts from 0 V everywhere (uic).
+* throughout; the input rests at VCM. The run starts from the operating point with
+* every supply at 0 V (uic stopped on a vanishing time step at 1 ps).
 * Accuracy: reltol 1e-3 here (the project's 1e-4 elsewhere): it moves a held output by
 * ~0.6 mV (measured on the sfdr deck), nothing against a 5% band, and halves the run.
 .include th_fixture.spice
@@ -17,7 +18,7 @@ Vnren nrens 0 {dvdd}
 
 .save v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .option reltol=1e-3
-.tran 100p 2.5u 0 200p uic
+.tran 100p 2.5u 0 200p
 .control
 run
 write startup.raw v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)

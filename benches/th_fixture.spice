@@ -50,6 +50,11 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 * input resistor); gmin and source stepping then fail with the clock generator's
 * latches and its cross-coupled non-overlap gates in the matrix. Bias lines near tt's
 * values, the phases at the track state, X near its self-bias point.
+* rshunt: 1 TOhm from every node to ground (~3 pA at 3 V; on X over a 12 ns hold,
+* ~2e-11 V). Without it the operating point at ss_cold with a full-scale input (settle)
+* and the start of the supply ramp (startup) stopped on a singular matrix or a
+* vanishing time step in the clock generator's drivers.
+.options rshunt=1e12
 .nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)=2.34 v(xth.vbpc)=1.91 v(ibias)=1.4
 .nodeset v(xth.ph1)={vdd} v(xth.ph1b)=0 v(xth.ph1e)={vdd} v(xth.ph1eb)=0 v(xth.ph1r)=0
 + v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3

@@ -140,3 +140,8 @@ the change stated. Noise figures are estimates from .noise. The block notes in
 5. **The settle post lost the judged ph2 rise** when the clock generator's delay grew:
    it looked within 5 ns of CLK's edge, and ph2 rose 5.02 ns after it. Fix: the first
    ph2 rise within half a period after the judged sampling edge.
+6. **Two runs could not start in CI** (signoff run): settle at ss_cold found no
+   operating point, and startup (from 0 V with uic) stopped on a vanishing time step at
+   1 ps in the clock generator's drivers, at tt and ss_hot. Fix: 1 TOhm from every node
+   to ground in the fixture (rshunt, ~3 pA) and startup's transient from the operating
+   point with the supplies at 0 V (scratch runs of both decks converged).
