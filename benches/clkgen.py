@@ -101,18 +101,18 @@ def main():
     delay = [p1r[p1r > a][0] - a for a, _ in periods if np.any(p1r > a)]
     high = [p1f[p1f > r][0] - r for r in p1r if np.any(p1f > r)]
     # gaps at 10%
-    g1 = []  # ph1 falls -> ph2 rises
-    for tf in cr("ph1", 0.1, "fall"):
-        nxt = cr("ph2", 0.1, "rise")
-        nxt = nxt[nxt > tf - 5e-9]
-        if len(nxt) and nxt[0] < tf + 5e-9:
-            g1.append(nxt[0] - tf)
-    g2 = []  # ph2 falls -> ph1 rises
-    for tf in cr("ph2", 0.1, "fall"):
-        nxt = cr("ph1", 0.1, "rise")
-        nxt = nxt[nxt > tf - 5e-9]
-        if len(nxt) and nxt[0] < tf + 5e-9:
-            g2.append(nxt[0] - tf)
+    def gaps(first, second):
+        """first falls (10%) -> second rises (10%); an overlap gives a negative gap."""
+        out = []
+        rises = cr(second, 0.1, "rise")
+        for tf in cr(first, 0.1, "fall"):
+            nxt = rises[rises > tf - 5e-9]
+            if len(nxt) and nxt[0] < tf + 5e-9:
+                out.append(nxt[0] - tf)
+        return out
+
+    g1 = gaps("ph1", "ph2")
+    g2 = gaps("ph2", "ph1")
     if len(g1) < 5 or len(g2) < 5:
         fail(f"found {len(g1)} ph1->ph2 and {len(g2)} ph2->ph1 transitions, expected >= 5")
     pef = cr("ph1e", 0.5, "fall")

@@ -11,6 +11,8 @@ from __future__ import annotations
 
 import numpy as np
 
+from .wave import as_record
+
 __all__ = ["settling_time", "SettleError"]
 
 
@@ -24,17 +26,9 @@ def settling_time(t, v, t0, final, band):
     t rising, v real, band > 0; t0 inside the record. Raises SettleError if v is
     outside the band at the end of the record.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v)
-    if np.iscomplexobj(v):
-        raise ValueError("settling_time: v must be real")
-    v = v.astype(float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise ValueError("settling_time: t and v must be 1-D of one length >= 2")
+    t, v = as_record(t, v)
     if not band > 0:
         raise ValueError(f"settling_time: band {band} must be > 0")
-    if np.any(np.diff(t) < 0):
-        raise ValueError("settling_time: t must not fall")
     if not t[0] <= t0 < t[-1]:
         raise ValueError(f"settling_time: t0 = {t0:g} s is outside the record "
                          f"{t[0]:g}..{t[-1]:g} s")

@@ -13,14 +13,15 @@ from __future__ import annotations
 
 import numpy as np
 
-__all__ = ["WaveError", "crossings", "value_at", "period_means"]
+__all__ = ["WaveError", "as_record", "crossings", "value_at", "period_means"]
 
 
 class WaveError(ValueError):
     """The waveform cannot give the time or value asked for."""
 
 
-def _check(t, v):
+def as_record(t, v):
+    """t and v as float arrays of one transient record (1-D, same length >= 2, t not falling, v real)."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v)
     if np.iscomplexobj(v):
@@ -37,7 +38,7 @@ def crossings(t, v, level, edge="both"):
     """Instants where v crosses level (linear interpolation), in time order."""
     if edge not in ("rise", "fall", "both"):
         raise WaveError(f"edge is 'rise', 'fall' or 'both', not {edge!r}")
-    t, v = _check(t, v)
+    t, v = as_record(t, v)
     above = v > level
     k = np.nonzero(above[1:] != above[:-1])[0]
     rising = above[k + 1]
@@ -52,7 +53,7 @@ def crossings(t, v, level, edge="both"):
 
 def value_at(t, v, when):
     """v at the instants when (scalar or array), linear between samples."""
-    t, v = _check(t, v)
+    t, v = as_record(t, v)
     when = np.asarray(when, dtype=float)
     if np.any(when < t[0]) or np.any(when > t[-1]):
         raise WaveError(f"an instant asked for lies outside the record {t[0]:g}..{t[-1]:g} s")
@@ -66,7 +67,7 @@ def period_means(t, v, t0, period):
     The mean is the trapezoid integral over the period divided by the period, with the
     period's ends interpolated, so an uneven time step does not weight the samples.
     """
-    t, v = _check(t, v)
+    t, v = as_record(t, v)
     if not period > 0:
         raise WaveError("period must be > 0")
     if not t[0] <= t0 < t[-1]:
