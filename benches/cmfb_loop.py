@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from meas import loop, raw
+from meas import loop, oplog, raw
 
 CASES = {"rest": 0.0, "fsp": 1.0, "fsn": -1.0}
 
@@ -48,6 +48,7 @@ def one(folder, case, target):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("cmfb_loop", folder)
     pm = {case: one(folder, case, target) for case, target in CASES.items()}
     pm_fs = min(pm["fsp"], pm["fsn"])
     print(f"pm_rest_deg = {pm['rest']:.2f}")

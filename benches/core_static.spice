@@ -58,19 +58,23 @@ Xota vddo 0 xn xp outp outn vcmo ph2b ph2 vbn vbp vbpc saplow_ota
 Clp outp 0 1p
 Cln outn 0 1p
 
-* Estimated wire loads.
-Xwxp xp 0 cparasitic c=15f
-Xwxn xn 0 cparasitic c=15f
+* Estimated wire loads, as in th.spice (the core's inner ones for its schematic only).
+Xwxp xp 0 cparasitic c=7f
+Xwxn xn 0 cparasitic c=7f
 Xwip inp 0 cparasitic c=30f
 Xwin inn 0 cparasitic c=30f
 Xwop outp 0 cparasitic c=30f
 Xwon outn 0 cparasitic c=30f
+.if (core_wires == 1)
+Xwxpi xp 0 cparasitic c=8f
+Xwxni xn 0 cparasitic c=8f
 Xwpp xdut.pp 0 cparasitic c=20f
 Xwpn xdut.pn 0 cparasitic c=20f
 Xwyp xdut.yp 0 cparasitic c=5f
 Xwyn xdut.yn 0 cparasitic c=5f
 Xwwp xdut.wp 0 cparasitic c=3f
 Xwwn xdut.wn 0 cparasitic c=3f
+.endif
 
 * S_FB copies with their ammeters, and the charge integrator (measurement only):
 * v(q) = dQ_diff/1pF, the differential charge that crossed onto the X islands.
@@ -81,7 +85,11 @@ Vamn amn xdut.wn 0
 Fqp 0 q Vamp 1
 Fqn q 0 Vamn 1
 Cq q 0 1p
-Rq q 0 1G noisy=0
+* Lq holds q at 0 V in DC (noiseless, resonance with Cq at 100 Hz, far below the band:
+* it moves the integrated power by 2e-4 at 10 kHz). A 1 GOhm in its place let each
+* Newton step throw q to kilovolts: at ss_hot with S_BY closed the operating point then
+* converged only by ngspice's transient fallback.
+Lq q 0 2.5Meg
 
 * Hold configuration: X's DC path to its track voltage (noiseless, far below band).
 * 1 GOhm in track; a deck lowers rx for a hold operating point where it must (with

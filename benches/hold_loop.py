@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from meas import loop, raw
+from meas import loop, oplog, raw
 
 X_CM_TOL = 0.050   # V
 VOD_MAX = 1.0      # V, the signal range (differential)
@@ -24,6 +24,7 @@ VOD_MAX = 1.0      # V, the signal range (differential)
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("hold_loop", folder)
     op = raw.find(os.path.join(folder, "hold_loop_op.raw"), "op")
     x_cm = float(np.real(op["v(xp)"][0] + op["v(xn)"][0]) / 2)
     x_track = float(np.real(op["v(xtp)"][0] + op["v(xtn)"][0]) / 2)

@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from meas import loop, raw
+from meas import loop, oplog, raw
 
 X_CM_SANE = (1.6, 2.9)
 
@@ -30,11 +30,12 @@ def fail(msg):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("preamp_loop", folder)
     op = raw.find(os.path.join(folder, "preamp_loop_op.raw"), "op")
     x_cm = 0.5 * float(op["v(xp)"][0] + op["v(xn)"][0])
     y_cm = 0.5 * float(op["v(xdut.yp)"][0] + op["v(xdut.yn)"][0])
-    tail = float(op["v(xdut.xpre.tail)"][0])
-    tailm = float(op["v(xdut.xpre.tailm)"][0])
+    tail = float(op["v(xdut.tail)"][0])
+    tailm = float(op["v(xdut.tailm)"][0])
     i_core = -float(op["i(vddc)"][0])
     i_rest = -float(op["i(vdd)"][0])
 

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from meas import raw
+from meas import oplog, raw
 
 I_TEST = 10e-6
 VCM = 1.65
@@ -17,6 +17,7 @@ VCM = 1.65
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("ron_sweep", folder)
     dc = raw.find(os.path.join(folder, "ron_sweep.raw"), "dc")
     v = dc["v(inp)"].real
     r_p = (dc["v(inp)"].real - dc["v(xdut.pp)"].real) / I_TEST

@@ -26,7 +26,7 @@ import sys
 
 import numpy as np
 
-from meas import noise, raw
+from meas import noise, oplog, raw
 from track_noise import (NoiseError, checked_sources, common_mode, cs_at_corner, density,
                          flicker_power, group_powers, sampled_density)
 
@@ -64,6 +64,7 @@ def fail(msg):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("total_noise", folder)
 
     def path(name):
         return os.path.join(folder, name)

@@ -25,7 +25,7 @@ import sys
 
 import numpy as np
 
-from meas import noise, raw
+from meas import noise, oplog, raw
 
 F1 = 1e6                 # the share above this frequency is printed
 F_NODE = 1e9             # the node formula is trusted below this frequency
@@ -150,6 +150,7 @@ def sampled_density(path, cs_mim):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("track_noise", folder)
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     hold = raw.find(os.path.join(folder, "track_noise_hold.raw"), "ac")
