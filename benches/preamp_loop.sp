@@ -89,7 +89,7 @@ Ixn 0 xn dc 0 ac {-ixac}
 .control
 set num_threads=1
 op
-write preamp_loop_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.wp) v(xdut.xpre.tail) v(xdut.xpre.tailm) v(vbn) v(vbnc) i(vddc) i(vdd)
+write preamp_loop_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.wp) v(xdut.tail) v(xdut.tailm) v(vbn) v(vbnc) i(vddc) i(vdd)
 * Run V: voltage injection.
 alterparam vac = 1
 reset

@@ -13,6 +13,10 @@
 * Parameters a bench may set after this include: tclk, vs0 (supply at t=0 as a share
 * of vdd; 0 for a supply ramp), tramp (ramp time).
 .param tclk=25n vs0=1 tramp=1u vcm0v=1.65
+.include ../ip/clkgen.spice
+.include ../ip/bias.spice
+.include ../ip/core.spice
+.include ../ip/ota.spice
 .include ../ip/th.spice
 
 Vddcore vddcore 0 PWL(0 {vdd*vs0} {tramp} {vdd})

@@ -28,7 +28,7 @@ XT A B G GB VDD VSS saplow_tg wn=2u wp=32u ngn=2 ngp=4
 + PH1 PH1B PH1E PH1EB PH1R PH1RB PH2 PH2B
 
 * S_IN: R_on 20.8-23.5 Ohm over VCM +- 0.5 V at typical (<= 30 Ohm target; 27-40 Ohm at
-* ss_hot, see docs/notes/core.md); the PMOS is 4x the NMOS because the NMOS (bulk at VSS)
+* ss_hot, see doc/notes/core.md); the PMOS is 4x the NMOS because the NMOS (bulk at VSS)
 * loses overdrive to body effect above VCM, and the wide PMOS flattens R_on. A on P.
 XSINP PP INP PH1 PH1B VDD VSS saplow_tg wn=100u wp=400u ngn=10 ngp=40
 XSINN PN INN PH1 PH1B VDD VSS saplow_tg wn=100u wp=400u ngn=10 ngp=40
@@ -68,5 +68,7 @@ XSYS YP YN PH2 PH2B VDD VSS saplow_tg wn=2u wp=32u ngn=2 ngp=4
 XSOR OUTP OUTN PH2B PH2 VDD VSS saplow_tg wn=10u wp=20u ngn=2 ngp=2
 
 * GM preamp with R_L, R_FB and its cascoded tail.
-XPRE VDD VSS XP XN WP WN YP YN VBN VBNC saplow_preamp
+* TAIL and TAILM come up to this level so that benches probe them by the same name in
+* the schematic and in the extracted layout.
+XPRE VDD VSS XP XN WP WN YP YN VBN VBNC TAIL TAILM saplow_preamp
 .ends saplow_core

@@ -16,7 +16,7 @@
 *
 * Junction areas: single-finger devices use ad = as = w*0.6u, pd = ps = 2*(w+0.6u);
 * ng-finger devices (ng even) use the rule in tg.spice, drain on the inner strips.
-.subckt saplow_preamp VDD VSS XP XN WP WN YP YN VBN VBNC
+.subckt saplow_preamp VDD VSS XP XN WP WN YP YN VBN VBNC TAIL TAILM
 .param ext=0.6u
 * Input pair, one instance per half (they must mismatch independently).
 * 160u/0.45u, 16 fingers of 10u: gm ~5.8 mS at 0.48 mA (gm/Id ~12). 240u gave 15% more

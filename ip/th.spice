@@ -1,10 +1,5 @@
 * Saplow analog top: the fully differential track-and-hold.
 *
-* The four leaf blocks (saplow_clkgen, saplow_bias, saplow_core, saplow_ota) are
-* defined in clkgen.spice, bias.spice, core.spice and ota.spice beside this file.
-* Sign-off supplies them from its configuration (signoff/saplow.toml), so this file
-* does not .include them; a hand run includes the four files before this one.
-*
 * The estimated wire loads of the core's nets stand here, outside the core
 * subcircuit, so that drawing the core later removes them without touching its
 * schematic. They are the kit's cparasitic (scaled by the corner's cap_cpara).
@@ -30,22 +25,27 @@ xcore VDDCORE VSS INP INN OUTP OUTN XP XN VBN VBNC PH1 PH1B PH1E PH1EB PH1R PH1R
 xota VDDOTA VSS XN XP OUTP OUTN VCM PH2B PH2 VBN VBP VBPC saplow_ota
 
 * ---- Estimated wire loads (to ground), until the core is drawn ----
-* X: Cs top plates to the preamp gate and the OTA input, ~120 um of Metal3
-* at ~0.12 fF/um. X is the most sensitive net: every fF lowers beta.
-xcwxp XP VSS cparasitic c=15f
-xcwxn XN VSS cparasitic c=15f
+* X from the core's edge to the OTA input, ~60 um of Metal3 at ~0.12 fF/um. X is the
+* most sensitive net: every fF lowers beta.
+xcwxp XP VSS cparasitic c=7f
+xcwxn XN VSS cparasitic c=7f
 * OUT: S_FL and S_OR to the OTA's output and the pin, ~250 um of Metal2.
 xcwop OUTP VSS cparasitic c=30f
 xcwon OUTN VSS cparasitic c=30f
-* Inside the core (named through its instance): P, the Cs bottom plates with S_IN and
-* S_FL, 20 fF; Y, the pair's drains to R_L, R_FB and S_YS, 5 fF; W, R_FB to S_FB and
-* S_BY, 3 fF.
+* Inside the core, for its schematic only (core_wires = 1; the extracted core carries
+* its own): X, the Cs top plates to the preamp gates, 8 fF; P, the Cs bottom plates with
+* S_IN and S_FL, 20 fF; Y, the pair's drains to R_L, R_FB and S_YS, 5 fF; W, R_FB to
+* S_FB and S_BY, 3 fF. The configuration sets core_wires (signoff/core_*.spice).
+.if (core_wires == 1)
+xcwxpi XP VSS cparasitic c=8f
+xcwxni XN VSS cparasitic c=8f
 xcwpp xcore.pp VSS cparasitic c=20f
 xcwpn xcore.pn VSS cparasitic c=20f
 xcwyp xcore.yp VSS cparasitic c=5f
 xcwyn xcore.yn VSS cparasitic c=5f
 xcwwp xcore.wp VSS cparasitic c=3f
 xcwwn xcore.wn VSS cparasitic c=3f
+.endif
 * IN: pin to S_IN, ~250 um of Metal2.
 xcwip INP VSS cparasitic c=30f
 xcwin INN VSS cparasitic c=30f
