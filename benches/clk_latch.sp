@@ -14,7 +14,7 @@
 .include ../ip/clkgen.spice
 * see benches/clkgen.sp: gmin stepping at once
 * rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
-* ss_cold with the smaller logic of the present cut (docs/notes/clkgen.md, failure 10).
+* ss_cold with the smaller logic of the present cut (doc/notes/clkgen.md, failure 10).
 .options noopiter rshunt=1e12
 
 Vdd vdd 0 {vdd}

@@ -10,9 +10,9 @@
 .include ../ip/clkgen.spice
 * Newton from all-zero first diverges (NaN) on this many gain stages at some corners and
 * poisons the stepping that follows; going to gmin stepping at once converges at every
-* corner (docs/notes/clkgen.md).
+* corner (doc/notes/clkgen.md).
 * rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
-* ss_cold with the smaller logic of the present cut (docs/notes/clkgen.md, failure 10).
+* ss_cold with the smaller logic of the present cut (doc/notes/clkgen.md, failure 10).
 .options noopiter rshunt=1e12
 
 Vdd vdd 0 {vdd}

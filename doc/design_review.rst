@@ -1,58 +1,185 @@
-Saplow: cases from the second review of the plan
-================================================
+Saplow design review
+====================
 
-The second review read the plan and the specification; it simulated nothing. Each
-case below held for the plan as it was written. The project's answer says what was
-run, what it showed, and where the case now stands. The first review's findings and
-their evidence are in the project's review table (Saplow review table, docs folder).
+Three reviews broke the plan and the design: the review of the architecture plan (B, L,
+O: budgets, limits and mode changes, ordinary operation), a second review of the plan
+(S1-S4), and the review of the first circuit with the plan of the corners, layout, model
+and logic steps (R1-R7). Each row is one failing case with its severity, what was done
+and the test or run that shows it. Severity: high where a row of the specification or
+the whole circuit's function fails, medium where a margin or a bench would mislead, low
+where only a design target moves. Runs are ``signoff sim signoff/saplow.toml BENCH
+--corner C`` on the schematic unless the row names another; CI's runs are ``signoff run``
+of both configurations on a clean clone. Noise figures are estimates from .noise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 40 14
+   :widths: 6 30 8 30 26
 
    * - #
-     - Case, in short
-     - What the project does, and what was run
-     - Status
-   * - 1
-     - The specification binds SFDR on the extracted core, but the sign-off
-       configuration is of kind models and its sfdr row runs the whole circuit with
-       the schematic core; a core-only row of an analog configuration can't give a
-       held output, so a layout-coupled SFDR loss would pass unseen.
-     - The core is not drawn yet. The rule is written into the open list under the
-       key ``sfdr-extracted``: once the core is drawn, the configuration of kind
-       analog runs sfdr and track_noise (noise_ratio) at every corner with the
-       extracted core inside the analog top and the other blocks as schematics. Until
-       then the sfdr row's figure says schematic (the datasheet and the README say so).
-     - Not built yet (listed)
-   * - 2
-     - hold_loop under mismatch: with no differential DC path, a 1 mV offset rails
-       the OTA, and the phase margin printed is that of a railed output stage.
-     - hold_loop was built with slow differential DC feedback from the outputs (each
-       X's 1 GOhm return sits at X's track voltage +- (OUTP-OUTN)/2 from bench
-       controlled sources, far below the loop's crossover), sets X's common mode
-       apart, prints the differential output (vod) and fails outside +-1 V. Run:
-       ``signoff sim signoff/saplow.toml hold_loop --corner tt --samples 3`` gave vod
-       from 2.9 to 8.4 mV and PM 67.4-70.2 deg; ota_ac does the same on its inputs.
-     - Already handled
-   * - 3
-     - VDD and DVDD are separate supplies, but every corner moves them together; the
-       CLK level shifter is weakest at VDD 3.6 V with DVDD 1.08 V, slow and cold.
-     - The clock generator's shifter is contention-free (a current mirror pulls the
-       output up; no PMOS fights the weak NMOS) and was sized at that pair. The
-       configuration has project rows on the clkgen bench at ss, -40 C, VDD 3.6 V,
-       DVDD 1.08 V and at the opposite pair (ff, 85 C, VDD 3.0 V, DVDD 1.32 V): every
-       phase toggling at full swing, the non-overlap gap, the ph1e lead and the ph1r
-       width. ``make crossings`` records the same runs.
-     - Fixed (rows in the configuration)
-   * - 4
-     - Nothing says when sample_valid may rise after power-down; the bias lines need
-       ~200 ns to recharge from the 20 uA reference, and a logic bench with a
-       real-number model would pass while invalid samples are marked valid.
-     - The control logic is not built yet. Its rule is written into the open list
-       under the key ``ctrl-sample-valid``: sample_valid stays low for a stated
-       number of periods after PD falls, the number checked against a transistor
-       PD-release run at every corner. The supply start-up bench (startup) shows the
-       bias currents settle 0.8 us after a 1 us supply ramp at typical; a PD-release
-       bench is part of that item.
-     - Not built yet (listed)
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1 + O1
+     - The preamp's Cgs and its Cgd times (1+A) load X in hold: beta falls to
+       0.5-0.6, settling at ss_hot takes 11-13 ns.
+     - high
+     - S_YS shorts YP-YN in hold (no preamp gain, no Miller load). beta is 0.64, not
+       the plan's 0.72-0.75; the OTA is sized for the measured beta.
+     - hold_loop prints beta (0.641) and the loop UGF (166.5 MHz at tt); rows settling
+       and hold_pm at every corner.
+   * - B1 (track)
+     - The noise loop's time constant is 1.2-1.6 ns, and 5 of them do not fit after
+       ph1r.
+     - high
+     - ph1r 2.5-4 ns; at least 4 time constants before the sampling edge.
+     - preamp_loop prints tau (1.35 ns at tt, 1.57 at ss_hot); rows clk_ph1r and
+       clk_ph1r_end (at least 6.4 ns) at every corner.
+   * - B2 + O1
+     - A class-A Miller output slews too slowly into 1 pF plus Cs.
+     - high
+     - Class-AB output stage; budget 4.8 mW.
+     - Row settling at every corner (worst 8.5 ns at ss_cold, limit 10).
+   * - B3
+     - Power about 11 mW with real switch gates and that OTA.
+     - high
+     - Clock drivers sized for their real lines, slow edges only where a switch
+       closes; preamp tail off in ph2 held as the next lever.
+     - Row power at tt (9.67 mW, limit 10); power prints each block's current.
+   * - L1 + O2
+     - In hold X has no DC path: AC and noise benches float or rail.
+     - high
+     - Hold benches give X a DC path to its track voltage through a noiseless bench
+       resistor, print X's common mode and fail when it is off by more than 50 mV.
+     - hold_loop, cmfb_loop, total_noise, track_noise (their posts).
+   * - L1 + O5
+     - ota_ac biased its inputs at VCM, a bias the circuit never has.
+     - medium
+     - ota_ac biases the inputs at the core's track voltage, DC feedback on the
+       differential path only.
+     - Rows ota_gain and ota_gain_mc (ota_ac prints vin_cm).
+   * - L2
+     - The CLK level shifter stalls or skews at DVDD 1.08 V, -40 C, VDD 3.6 V.
+     - high
+     - One contention-free shifter ahead of all phase logic, sized at that pair.
+     - clkgen rows at every corner and at both supply pairs (clk_xing_*).
+   * - L3
+     - S_IN's R_on doubles mid-range at ss, -40 C, 3.0 V (about -64 dBc HD3).
+     - high
+     - S_IN with a PMOS four times the NMOS (R_on 20.8-23.5 Ohm at tt, 27-40 Ohm at
+       ss_hot); SFDR judged on the extracted core.
+     - make ron-sweep (doc/records/ron_sweep.txt); rows sfdr on the extracted core at
+       every corner.
+   * - L4
+     - TRK or NR_EN changing near CLK's edges makes a runt ph1.
+     - high
+     - The clock generator latches TRK and NR_EN while CLK is low.
+     - Rows clk_runts (every corner), latch_hold and latch_runts (whole circuit, tt).
+   * - L5 + O3
+     - Nothing is auto-zeroed; the output offset under mismatch is unpublished.
+     - medium
+     - No row bounds it. The offset is measured on the 10 fixed mismatch seeds at
+       every corner and published in the README.
+     - make mismatch-offset (doc/records/mismatch_offset.txt).
+   * - B4 + O4
+     - The noise budget's items were wrong, and a model fed only gm, R_L, R_FB, R_on
+       and Cs would miss the ratio.
+     - medium
+     - Budget rewritten per side; track_noise prints each source's share; the model
+       also takes C_X and gamma.
+     - track_noise's shares at every corner; the model's row model_agreement (open).
+   * - B5
+     - S_IN's and the preamp residual's HD3 add in phase.
+     - high
+     - Per-block allocation; sfdr prints HD2, HD3 and the worst spur's order.
+     - Rows sfdr and sfdr_stretch on the extracted core at every corner.
+   * - O2
+     - The hold-noise budget counted only the OTA's first stage.
+     - high
+     - Every hold source budgeted; three recorded OTA attempts (272.7, 209.8, 183.3 uV
+       at tt).
+     - Row total_noise at every corner, 85 C (doc/records/total_noise_attempt*.md).
+   * - O5
+     - The DDA's pairs steer fully at full swing and the output common mode drifts.
+     - medium
+     - DDA pairs degenerated with rppd.
+     - cmfb_loop at rest and at +-FS (row cmfb_pm); settle prints the output common
+       mode.
+   * - S1
+     - SFDR was judged with the schematic core, so a loss from the layout would pass
+       unseen.
+     - high
+     - The core is drawn; signoff/saplow_core.toml (kind analog) runs sfdr and
+       track_noise with the extracted core inside the analog top, the other blocks as
+       schematics.
+     - saplow_core's rows noise_ratio and sfdr at every corner (CI).
+   * - S2
+     - hold_loop under mismatch: a 1 mV offset rails the OTA with no differential DC
+       path.
+     - medium
+     - Slow differential DC feedback from the outputs; the post prints vod and fails
+       outside +-1 V.
+     - Row hold_pm_mc (10 seeds at every corner).
+   * - S3
+     - Every corner moves VDD and DVDD together; the shifter is weakest at the pairs
+       no corner holds.
+     - high
+     - Shifter sized at ss, -40 C, VDD 3.6 V, DVDD 1.08 V.
+     - Rows clk_xing_hv* and clk_xing_lv*; make crossings.
+   * - S4
+     - Nothing says when sample_valid may rise after power-down.
+     - medium
+     - Rule for the control logic: sample_valid low for a stated number of periods
+       after PD falls, checked against a transistor PD-release run.
+     - Open (control logic), listed in signoff/pending.
+   * - R1
+     - CI spent 232 CPU-minutes; on a 2-core machine that passes the 120 minutes
+       allowed before the extracted SFDR is added.
+     - high
+     - SFDR runs only on the extracted core; whole-circuit records shortened; speed
+       options shown against the figure at the row's worst corner.
+     - The CPU-by-bench table of the final CI run (doc/ci-cost.md).
+   * - R2
+     - ``make sim`` failed on a fresh machine (matplotlib and the meas package were
+       not installed).
+     - medium
+     - Every make target installs or checks what it uses.
+     - ``make sim`` on a clean clone with an empty HOME.
+   * - R3
+     - track_noise's NR_EN = 0 run at ss_hot converged only by ngspice's transient
+       fallback.
+     - medium
+     - The bench's charge integrator is held at 0 V in DC by a noiseless inductor (a
+       1 GOhm there threw each Newton step off); every bench that reads an operating
+       point fails when its log shows the fallback (meas.oplog).
+     - track_noise at ss_hot; tests/test_oplog.py; the posts of track_noise,
+       total_noise, preamp_loop, ota_ac, hold_loop, cmfb_loop, ron_sweep.
+   * - R4
+     - X = VDD - I*R_L follows VDD; with the mismatch spread no single R_L keeps X
+       within 1.90-2.75 V at both ends.
+     - medium
+     - The OTA's input range was measured wider than the window: its gain holds 0.15 V
+       beyond X's spread under mismatch at both ends, so R_L stays.
+     - Rows ota_gain_cm_high (ff_cold) and ota_gain_cm_low (ss_hot), 10 seeds each;
+       preamp_loop prints X at the crossings (make crossings).
+   * - R5
+     - A layout slip chosen by its look (a Cs unit with swapped plates, a strapped
+       R_FB segment) moves the noise ratio by under 1%, and a strapped series resistor
+       may pass LVS.
+     - medium
+     - The planted layout fault is one Cs unit with its plates swapped, caught by
+       ``lvs`` (a MIM's top plate comes first); P, W, Y, X and the tail are labelled in
+       the layout's top cell.
+     - Fault cs_plates_swapped in signoff/saplow_core.toml.
+   * - R6
+     - The whole circuit with its control logic acting is never judged.
+     - high
+     - Belongs to the model and logic step.
+     - Open (control logic), listed in signoff/pending.
+   * - R7
+     - A style pass that cut every header would also cut the measured effect of speed
+       options and the reason for noiseless DC-path resistors.
+     - low
+     - Belongs to the model and logic step; speed options keep their measured effect
+       beside them.
+     - Reading the benches.

@@ -35,7 +35,7 @@
 * The drivers are skewed to match: big device on the edge that opens a switch.
 * Supply current (clkgen bench, real core loads, tt): 0.50 mA (1.66 mW in the whole-
 * circuit power bench at tt), of which the phase lines' gate charge takes ~0.2 mA
-* (docs/notes/clkgen.md).
+* (doc/notes/clkgen.md).
 * The delays that set the lead and the ph1r width are rppd-C (RC varies -19%/+21%
 * over the kit's bcs/wcs corners, where inverter chains vary ~2x); the gaps need only
 * a minimum, so gate delays set them.
@@ -218,7 +218,7 @@ XNA REQB P2D A VDD VSS saplow_clkgen_nor2 wn=1u wp=6u
 XNB REQ P1D B VDD VSS saplow_clkgen_nor2 wn=1u wp=6u
 * RPA, RPB (~400k each, 768u of rppd) pull the pair to its hold state (A low, B high):
 * the state that CLK low forces anyway. Without them ngspice's operating point of this
-* loop of gain stages failed to converge at -40 C (docs/notes/clkgen.md); at 100k they
+* loop of gain stages failed to converge at -40 C (doc/notes/clkgen.md); at 100k they
 * cost ~30 uA, at 400k ~8 uA (the operating point still converges at every corner run).
 XRPA A VSS VSS rppd w=0.5u l=768u b=0
 XRPB B VDD VSS rppd w=0.5u l=768u b=0

@@ -95,7 +95,7 @@ auto-zero sampling). Power at typical by block (power bench): core 3.25 mW, OTA 
 4.61 mW, bias 0.15 mW, clock generator 1.67 mW, 9.67 mW in all. Aperture delay 1.6 ns at
 tt (sfdr bench): the track loop's residual on X lags the input.
 
-![Whole circuit at typical](docs/img/sim_tt.png)
+![Whole circuit at typical](doc/img/sim_tt.png)
 
 The plot is `make sim`'s: the track_hold bench at tt on the schematic (taken from the
 same CI run's raw file).
@@ -104,7 +104,7 @@ same CI run's raw file).
 
 Two commands, from the checkout:
 
-    make sim     # the whole circuit at typical: docs/img/sim_tt.png (inputs, phases, held outputs)
+    make sim     # the whole circuit at typical: doc/img/sim_tt.png (inputs, phases, held outputs)
     make test    # the measurement tests (pytest), then `signoff run signoff/saplow.toml`
 
 The project needs the sign-off command `signoff` (installed on the chip machine, with
@@ -114,7 +114,7 @@ is on the open list, `signoff/pending`, which CI prints: a row not met yet, with
 measured figure and reason, and under keys with no colon the parts of the
 specification not built yet.
 
-More make targets (longer runs, recorded in `docs/records/`): `make ron-sweep` (S_IN's
+More make targets (longer runs, recorded in `doc/records/`): `make ron-sweep` (S_IN's
 on-resistance over VCM +- 0.5 V at the four corners), `make crossings` (the clock
 generator at the supply pairs that no corner holds).
 
@@ -128,4 +128,4 @@ generator at the supply pairs that no corner holds).
   and SFDR, settling, phase margin with Tian's probe, edge times); `tests/` tests it.
 - `signoff/`: the sign-off configuration (`saplow.toml`), the locked limits it includes,
   and the open list (`pending`).
-- `docs/`: design notes (each failure met, with cause and fix), the review table, records.
+- `doc/`: design notes (each failure met, with cause and fix), the review table, records.

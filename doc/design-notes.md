@@ -4,7 +4,7 @@ Every figure here is from the schematic (the blocks in `ip/` with the analog top
 estimated wire loads), run by `signoff sim signoff/saplow.toml BENCH --corner C` unless
 the entry names another run; "scratch" means plain ngspice on a copy of such a run with
 the change stated. Noise figures are estimates from .noise. The block notes in
-`docs/notes/` hold the sizes, operating points and figures behind each entry.
+`doc/notes/` hold the sizes, operating points and figures behind each entry.
 
 ## Where the plan was changed
 
@@ -64,7 +64,7 @@ the change stated. Noise figures are estimates from .noise. The block notes in
    noise power, M9 (first-stage loads) alone 0.32. Fix, attempt 2: degenerated M9,
    less pair degeneration, Cc 1.2 pF: 209.8 uV. Attempt 3: no pair degeneration, a
    smaller pair (less load on X), Cc 1.7 pF with Rz set for it, no added current:
-   183.3 uV at tt, 181.4 at ss_hot, 188.6 at ff_cold. Records: docs/records/.
+   183.3 uV at tt, 181.4 at ss_hot, 188.6 at ff_cold. Records: doc/records/.
 5. **Output common mode 17-27 mV high with degenerated loads**: rppd's end resistance
    does not scale with length, so a long RA against a short R9 was not the intended
    ratio. Fix: the ratio in whole resistor units (six in parallel against one).

@@ -1,4 +1,4 @@
-# Hold OTA and bias bank: first cut (notes for docs/design-notes.md)
+# Hold OTA and bias bank: first cut (notes for doc/design-notes.md)
 
 Files: `ip/ota.spice` (saplow_ota, its body saplow_ota_amp and two junction-area wrappers),
 `ip/bias.spice` (saplow_bias), `benches/ota_ac.{sp,py}`, `benches/hold_loop.{sp,py}`,
@@ -10,7 +10,7 @@ run folder with the deck changed as stated, not sign-off benches.
 
 ## What was built
 
-> Superseded sizes (noise rework, see `docs/notes/ota_noise.md`): M9 96u/0.6u ng=24 with
+> Superseded sizes (noise rework, see `doc/notes/ota_noise.md`): M9 96u/0.6u ng=24 with
 > R9 ~1.2 k (rppd 2u x 55u, m=6) in its source and no cascode M4; MA/MB 16u/0.6u ng=4 on
 > one 2u x 55u unit (MAC/MBC removed); tail 25 units (0.625 mA); Rs ~150 Ohm (4u x 2.1u);
 > Cc 1.2 pF (28.26u square); Rz ~0.8 k (2u x 6u). The figures below are the first cut's.

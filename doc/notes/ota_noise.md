@@ -1,4 +1,4 @@
-# Hold OTA: noise rework (notes for docs/design-notes.md)
+# Hold OTA: noise rework (notes for doc/design-notes.md)
 
 Block: `ip/ota.spice` (saplow_ota_amp's first stage and Miller network changed; ports,
 bias contract, output stage and DDA pairs unchanged). Planted fault regenerated:

@@ -1,11 +1,11 @@
-# Hold OTA: noise rework, third attempt (notes for docs/design-notes.md)
+# Hold OTA: noise rework, third attempt (notes for doc/design-notes.md)
 
 Block: `ip/ota.spice` (saplow_ota_amp: input pair, its degeneration and the Miller
 network changed; ports, bias contract, currents, output stage, loads and CMFB
 unchanged). Planted fault regenerated: `tests/faults/miller_quarter.patch` (XCCP at a
 quarter area, 16.8u square). `ip/core.spice` and `ip/preamp.spice` not changed, so
 `tests/faults/rfb_short.patch` is untouched (its dry run still applies). The record of
-every variant, with its figures and runs, is `docs/records/total_noise_attempt3.md`.
+every variant, with its figures and runs, is `doc/records/total_noise_attempt3.md`.
 
 "signoff" = `signoff sim signoff/saplow.toml BENCH --corner C` in /work/main on the
 final file; "scratch" = the same command on a /tmp copy of the project (/tmp/ota3/v_*)

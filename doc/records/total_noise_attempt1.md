@@ -1,6 +1,6 @@
 # total_noise, attempt 1: the first-cut hold OTA
 
-Taken from `docs/notes/total_noise.md` (the bench's first run) and `docs/notes/ota.md`.
+Taken from `doc/notes/total_noise.md` (the bench's first run) and `doc/notes/ota.md`.
 
 - **What was measured:** the first-cut circuit as committed in 4dd2029 (sampling core,
   bias bank, first hold OTA: pair 160u/0.6u with Rs 270 Ohm, PMOS loads M9 under

@@ -1,8 +1,8 @@
 # total_noise, attempt 3: smaller undegenerated pair, Cc 1.7 pF, no current added
 
 Row: total_noise.vn_in_uv <= 200 uV at every corner (85 C). Start: 209.83 uV at tt
-(attempt 2, `docs/records/total_noise_attempt2.md`). Block changed: `ip/ota.spice` only
-(design notes and failures: `docs/notes/ota_noise3.md`).
+(attempt 2, `doc/records/total_noise_attempt2.md`). Block changed: `ip/ota.spice` only
+(design notes and failures: `doc/notes/ota_noise3.md`).
 
 **Best figure: 183.33 uV at tt, 181.39 at ss_hot, 188.57 at ff_cold: the row is met.**
 Runs: `signoff sim signoff/saplow.toml total_noise --corner tt` (and `--corner ss_hot`,
