@@ -16,7 +16,7 @@ from holds import HoldError, read_time, sampling_edge
 from meas import raw, wave
 
 TCLK = 25e-9
-SAMPLES = [162.55e-9 + 50e-9 * j for j in range(8)]  # CLK falling edges that are judged
+SAMPLES = [137.55e-9 + 25e-9 * j for j in range(8)]  # CLK falling edges that are judged
 
 
 def main():
