@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from meas import raw
+from meas import oplog, raw
 
 
 def crossing(f, mag, level):
@@ -28,6 +28,7 @@ def crossing(f, mag, level):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    oplog.check_bench("ota_ac", folder)
     op = raw.find(os.path.join(folder, "ota_ac_op.raw"), "op")
     vin_cm = float(np.real(op["v(inp)"][0] + op["v(inn)"][0]) / 2)
     x_track = float(np.real(op["v(xtp)"][0] + op["v(xtn)"][0]) / 2)
@@ -39,8 +40,11 @@ def main():
     vos = float(np.real(op["v(inp)"][0] - op["v(inn)"][0]))
     print(f"vod = {vod:.5f}")
     print(f"vos_mv = {vos * 1e3:.4f}")
-    if abs(vin_cm - x_track) > 0.050:
-        sys.exit(f"ota_ac: input common mode {vin_cm:.3f} V is off X's track value {x_track:.3f} V")
+    shift = float(os.environ.get("SIGNOFF_DVCM", "0"))
+    print(f"dvcm = {shift:.4f}")
+    if abs(vin_cm - x_track - shift) > 0.050:
+        sys.exit(f"ota_ac: input common mode {vin_cm:.3f} V is off X's track value {x_track:.3f} V"
+                 f" + {shift:.3f} V")
     if abs(vod) > 1.0:
         sys.exit(f"ota_ac: differential output {vod:+.3f} V is outside the signal range: railed")
     ac = raw.find(os.path.join(folder, "ota_ac.raw"), "ac")

@@ -38,12 +38,15 @@ xtrk vddc 0 vcm0 vcm0 toutp toutn xtp xtn vbn vbnc tph1 tph1b tph1 tph1b tph2 tp
 Rtop toutp vcm0 1G noisy=0
 Rton toutn vcm0 1G noisy=0
 
-* Inputs: X_track -+ DC feedback, plus the AC drive.
+* Inputs: X_track + dvcm -+ DC feedback, plus the AC drive. dvcm (0 for the rows on
+* gain) moves the input common mode past X's spread under mismatch, to show the input
+* range (project rows ota_gain_cm_high and ota_gain_cm_low).
+.param dvcm=0
 Efb fbs 0 vol='(v(outp)-v(outn))/2'
 Rfb fbs fb 1meg noisy=0
 Cfb fb 0 1
-Einp0 inp0 0 vol='(v(xtp)+v(xtn))/2 - v(fb)'
-Einn0 inn0 0 vol='(v(xtp)+v(xtn))/2 + v(fb)'
+Einp0 inp0 0 vol='(v(xtp)+v(xtn))/2 + {dvcm} - v(fb)'
+Einn0 inn0 0 vol='(v(xtp)+v(xtn))/2 + {dvcm} + v(fb)'
 Vacp inp inp0 DC 0 AC 0.5
 Vacn inn inn0 DC 0 AC 0.5 180
 

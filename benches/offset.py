@@ -1,0 +1,37 @@
+"""Post of the offset bench: offset_mv, the held differential output for a zero input.
+
+The mean of the held outputs of the samples taken at 62.55 and 87.55 ns (the first two
+periods let the bias and the outputs settle after the operating point), each read at
+the end of its hold as in track_hold. Also prints their difference, which shows a
+sample that had not settled.
+"""
+import os
+import sys
+
+import numpy as np
+
+from holds import HoldError, read_time, sampling_edge
+from meas import raw, wave
+
+TCLK = 25e-9
+SAMPLES = (62.55e-9, 87.55e-9)  # CLK falling edges that are read
+
+
+def main():
+    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
+    t = tran.scale
+    vout = tran["v(outp)"] - tran["v(outn)"]
+    held = []
+    for clk_fall in SAMPLES:
+        try:
+            edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)
+            held.append(wave.value_at(t, vout, read_time(tran, vdd, edge, TCLK)))
+        except HoldError as error:
+            sys.exit(f"offset: {error}")
+    print(f"offset_spread_mv = {(held[1] - held[0]) * 1e3:.4f}")
+    print(f"offset_mv = {np.mean(held) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

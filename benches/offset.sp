@@ -1,0 +1,15 @@
+* offset: held output for a zero input, whole circuit (make mismatch-offset; no row)
+.include th_fixture.spice
+
+Vinp sigp vcm0 0
+Einn sign vcm0 sigp vcm0 -1
+Vtrk trks 0 {dvdd}
+Vnren nrens 0 {dvdd}
+
+.save v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+.tran 10p 115n 0 50p
+.control
+run
+write offset.raw v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+.endc
+.end
