@@ -15,7 +15,9 @@
 * see benches/clkgen.sp: gmin stepping at once
 * rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
 * ss_cold with the smaller logic of the present cut (doc/notes/clkgen.md, failure 10).
-.options noopiter rshunt=1e12
+* reltol 1e-3 (the project's 1e-4 elsewhere): the figure is a count of runts, 0 at
+* ss_cold either way, in 2.3 CPU-minutes there instead of 5.6.
+.options noopiter rshunt=1e12 reltol=1e-3
 
 Vdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

@@ -16,8 +16,6 @@
 * Loaded as in use: saplow_bias fed 20 uA from the bench (PD low) biases the core's
 * tail and the OTA; saplow_ota sits on X (INP = XN, INN = XP) with RST = PH2B, VCM
 * 1.65 V through 1 kOhm and 1 pF on each output.
-* Estimated wire loads (kit cparasitic): X 15 fF, IN 30 fF, OUT 30 fF as in th.spice;
-* P 20 fF, Y 5 fF, W 3 fF inside the core.
 .include ../ip/core.spice
 .include ../ip/bias.spice
 .include ../ip/ota.spice
@@ -60,19 +58,23 @@ Xota vdd 0 xn xp outp outn vcmo ph2b ph2 vbn vbp vbpc saplow_ota
 Clp outp 0 1p
 Cln outn 0 1p
 
-* Estimated wire loads.
-Xwxp xp 0 cparasitic c=15f
-Xwxn xn 0 cparasitic c=15f
+* Estimated wire loads, as in th.spice (the core's inner ones for its schematic only).
+Xwxp xp 0 cparasitic c=7f
+Xwxn xn 0 cparasitic c=7f
 Xwip inp 0 cparasitic c=30f
 Xwin inn 0 cparasitic c=30f
 Xwop outp 0 cparasitic c=30f
 Xwon outn 0 cparasitic c=30f
+.if (core_wires == 1)
+Xwxpi xp 0 cparasitic c=8f
+Xwxni xn 0 cparasitic c=8f
 Xwpp xdut.pp 0 cparasitic c=20f
 Xwpn xdut.pn 0 cparasitic c=20f
 Xwyp xdut.yp 0 cparasitic c=5f
 Xwyn xdut.yn 0 cparasitic c=5f
 Xwwp xdut.wp 0 cparasitic c=3f
 Xwwn xdut.wn 0 cparasitic c=3f
+.endif
 
 * S_FB copies and Tian's probes (A = W, B = the copy's far end).
 Xsfbp xp bp vdd 0 vdd 0 saplow_sw_fb

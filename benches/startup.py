@@ -1,6 +1,6 @@
 """Post of the startup bench: t_ready_us.
 
-Per clock period from the end of the ramp (1 us): the mean of each block's supply
+Per clock period from the end of the ramp (0.2 us): the mean of each block's supply
 current and of the output common mode. final = mean of the last four periods. The
 circuit is ready at the start of the first period after which every quantity stays
 within 5% of its final value (a current also within 2 uA, so that a block that rests
@@ -14,7 +14,7 @@ import numpy as np
 
 from meas import raw, wave
 
-T_RAMP, TCLK = 1e-6, 25e-9
+T_RAMP, TCLK = 0.2e-6, 25e-9
 
 
 def main():
