@@ -19,8 +19,8 @@ Vnren nrens 0 {dvdd}
 .save v(outp) v(outn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .option reltol=1e-3
 * A 0.2 us ramp and a 1.6 us run (a 1 us ramp and 2.5 us before): at ss_cold, the row's
-* worst corner, t_ready is 1.075 us either way (the OTA's current is the last to settle),
-* for 7.2 CPU-minutes instead of ~9.5.
+* worst corner, t_ready is 1.025 us against 1.075 (the OTA's current is the last to
+* settle), in 4.6 CPU-minutes instead of ~9.5.
 .tran 100p 1.6u 0 200p
 .control
 run
