@@ -1,35 +1,84 @@
 # Saplow: fully differential track-and-hold, IHP SG13G2, 40 MS/s.
-# make test    the meas tests, then the whole sign-off (what CI runs)
+# make test    the meas tests, the core's layout, then the whole sign-off of both configurations (what CI runs)
 # make sim     the whole circuit at typical, with a PNG of inputs, phases and held outputs
-# make ron-sweep, make crossings, make mismatch-offset: longer runs, recorded in docs/records/
+# make layout  the drawn core's GDS (build/) and its PNG (doc/img/)
+# Longer runs, recorded in doc/records/: ron-sweep, crossings, mismatch-offset, extracted-margins
 
-CONFIG  := signoff/saplow.toml
-SIGNOFF := signoff
-PYTHON  := python3
-SIMDIR  := build/signoff/saplow.sim.track_hold/spec/track_hold/tt
+CONFIG      := signoff/saplow.toml
+CORE_CONFIG := signoff/saplow_core.toml
+SIGNOFF     := signoff
+PYTHON      := python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
+SIMDIR      := build/signoff/saplow.sim.track_hold/spec/track_hold/tt
+DEPS        := build/.python-deps
 
-.PHONY: test pytest signoff sim ron-sweep crossings clean
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_NO_CACHE_DIR := 1
+
+.PHONY: test pytest signoff signoff-models signoff-core sim layout tools ron-sweep crossings mismatch-offset extracted-margins clean
 
 test: pytest signoff
 
-pytest:
+# The meas package (numpy, scipy), pytest and matplotlib, as the project imports them.
+$(DEPS): pyproject.toml
+	$(PYTHON) -m pip install -q -e ".[test,plot]"
+	@mkdir -p build && touch $@
+
+# The machine's tools: a missing one fails here, never later as a silent skip.
+tools:
+	@for tool in ngspice $(SIGNOFF) klayout magic netgen; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE ($(PYTHON_EXE)) with the klayout module is missing" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+
+pytest: $(DEPS) tools
 	$(PYTHON) -m pytest -q
 
-signoff:
+layout: tools
+	@mkdir -p build/layout doc/img
+	$(PYTHON_EXE) layout/saplow_core.py build/layout/saplow_core.gds doc/img/saplow_core_layout.png
+
+signoff: signoff-models signoff-core
+
+signoff-models: $(DEPS) tools
 	$(SIGNOFF) run $(CONFIG)
 
-sim:
+signoff-core: $(DEPS) layout
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+sim: $(DEPS) tools
 	$(SIGNOFF) sim $(CONFIG) track_hold --corner tt
-	$(PYTHON) tools/plot_sim.py $(SIMDIR)/track_hold.raw docs/img/sim_tt.png
+	$(PYTHON) tools/plot_sim.py $(SIMDIR)/track_hold.raw doc/img/sim_tt.png
 
-# S_IN's on-resistance over VCM +- 0.5 V (review finding L3), recorded.
-ron-sweep:
-	$(SIGNOFF) sim $(CONFIG) ron_sweep --corner tt,ss_cold,ss_hot,ff_cold 2>&1 | tee docs/records/ron_sweep.txt
+# Longer runs, outside CI. Each keeps its whole output in doc/records/, a failure too,
+# and the target fails with the run.
+RECORD = > $(1) 2>&1; status=$$?; cat $(1); exit $$status
 
-# The clock generator at the supply crossings that no corner holds (recorded).
-crossings:
-	( $(SIGNOFF) sim $(CONFIG) clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08; \
-	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85 ) 2>&1 | tee docs/records/clkgen_crossings.txt
+# S_IN's on-resistance over VCM +- 0.5 V (review finding L3).
+ron-sweep: $(DEPS) tools
+	$(SIGNOFF) sim $(CONFIG) ron_sweep --corner tt,ss_cold,ss_hot,ff_cold $(call RECORD,doc/records/ron_sweep.txt)
+
+# Each block's shortest bench at the crossings that no corner holds, and the clock
+# generator at the two supply pairs of the configuration's rows.
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh
+crossings: $(DEPS) tools
+	( for bench in track_noise preamp_loop ota_ac hold_loop cmfb_loop clkgen; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
+	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08 && \
+	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85 ) \
+	  $(call RECORD,doc/records/crossings.txt)
+
+# The held output for a zero input on the 10 fixed mismatch seeds at every corner.
+mismatch-offset: $(DEPS) tools
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt,ss_hot,ss_cold,ff_cold --samples 10 $(call RECORD,doc/records/mismatch_offset.txt)
+
+# The margins that the drawn core eats into, with the extracted core inside the analog
+# top: power at tt, the total noise at 85 C and X's common mode at every corner.
+extracted-margins: $(DEPS) layout
+	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner tt && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=85 && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner tt,ss_hot,ss_cold,ff_cold ) \
+	  $(call RECORD,doc/records/extracted_margins.txt)
 
 clean:
 	rm -rf build
