@@ -239,16 +239,17 @@ XA6 A2W A2V VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XA7 A2V A2U VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XA8 A2U A2 VDD VSS saplow_clkgen_inv wn=1.5u wp=4.5u
 * (A2..A7 minimum; XA8 drives the 2u/3u NAND2 and 3u/3u NAND3, 11u of gate)
-* r_l 26.7u centres the lead between ff, 85 C, 3.0 V (lowest) and ss, -40 C, 3.6 V
-* (highest), 0.40 ns at tt (13 ps per um): re-trimmed for the smaller
-* logic and drivers
-XLD AB ADS VDD VSS saplow_clkgen_rcdel r_l=26.7u c_w=5u
+* r_l 31.7u (13 ps per um, ~0.46 ns at tt): the lowest lead is slow MOS with the low
+* rppd and cap_cmim corners (ss, 85 C, 3.0 V, bcs), where 26.7u gave 0.258 ns; the
+* highest fast MOS with the high ones (ff, -40 C, 3.6 V, wcs)
+XLD AB ADS VDD VSS saplow_clkgen_rcdel r_l=31.7u c_w=5u
 XLD1 ADS ADX VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XLD2 ADX AD VDD VSS saplow_clkgen_inv wn=2u wp=6u
 * (LD2 drives the three phase NANDs, 21u of gate: fanout 2.6)
-* AR: C 5u x 5u (38 fF, from 7.3u: half the charge per period), R 178u (~92k) for
-* ph1r ~3.15 ns at tt
-XRD AB AR A VDD VSS saplow_clkgen_rcdelr r_l=178u c_w=5u
+* AR: C 5u x 5u (38 fF, from 7.3u: half the charge per period), R 186u (~96k) for
+* ph1r ~3.2 ns at tt. PH1R starts with AD, so the longer lead above shortened ph1r:
+* 178u left 2.49 ns at ff_cold
+XRD AB AR A VDD VSS saplow_clkgen_rcdelr r_l=186u c_w=5u
 XRS NRL AR RSTOPB VDD VSS saplow_clkgen_nand2 wn=1u wp=1.5u
 * (minimum NAND: drives one NAND3 input)
 * phase gates (active low), matched: NAND2 for PH1E, PH1, PH2; NAND3 for PH1R. Sized
