@@ -1,7 +1,7 @@
 # Saplow: fully differential track-and-hold, IHP SG13G2, 40 MS/s.
 # make test    the meas tests, the core's layout, then the whole sign-off of both configurations (what CI runs)
 # make sim     the whole circuit at typical, with a PNG of inputs, phases and held outputs
-# make layout  the drawn core's GDS (build/) and its PNG (doc/img/)
+# make layout  the drawn core's GDS (build/), its PNG (doc/img/) and its extracted netlist
 # Longer runs, recorded in doc/records/: ron-sweep, crossings, mismatch-offset, extracted-margins
 
 CONFIG      := signoff/saplow.toml
@@ -15,7 +15,7 @@ DEPS        := build/.python-deps
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff signoff-models signoff-core sim layout tools ron-sweep crossings mismatch-offset extracted-margins clean
+.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins clean
 
 test: pytest signoff
 
@@ -34,9 +34,16 @@ tools:
 pytest: $(DEPS) tools
 	$(PYTHON) -m pytest -q
 
-layout: tools
+# The drawn core: its GDS and PNG (gds), then Magic's extraction with the parallel
+# fingers merged into multi-finger devices but for the pair (gates XP, XN), the netlist that
+# signoff simulates (layout).
+gds: tools
 	@mkdir -p build/layout doc/img
 	$(PYTHON_EXE) layout/saplow_core.py build/layout/saplow_core.gds doc/img/saplow_core_layout.png
+
+layout: gds
+	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
 signoff: signoff-models signoff-core
 
@@ -73,11 +80,14 @@ mismatch-offset: $(DEPS) tools
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt,ss_hot,ss_cold,ff_cold --samples 10 $(call RECORD,doc/records/mismatch_offset.txt)
 
 # The margins that the drawn core eats into, with the extracted core inside the analog
-# top: power at tt, the total noise at 85 C and X's common mode at every corner.
+# top: power at tt, the total noise at 85 C, the hold loop, settling, and X's common mode.
+CORNERS := tt,ss_hot,ss_cold,ff_cold
 extracted-margins: $(DEPS) layout
 	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner tt && \
-	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=85 && \
-	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner tt,ss_hot,ss_cold,ff_cold ) \
+	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner $(CORNERS) --at temp=85 && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) hold_loop --corner $(CORNERS) && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner $(CORNERS) && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) settle --corner $(CORNERS) ) \
 	  $(call RECORD,doc/records/extracted_margins.txt)
 
 clean:

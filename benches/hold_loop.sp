@@ -63,8 +63,13 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 xcwop outp 0 cparasitic c=30f
 xcwon outn 0 cparasitic c=30f
-xcwxp xp 0 cparasitic c=15f
-xcwxn xn 0 cparasitic c=15f
+xcwxp xp 0 cparasitic c=7f
+xcwxn xn 0 cparasitic c=7f
+* X's wire inside the core, for its schematic only (the extracted core carries its own)
+.if (core_wires == 1)
+xcwxpi xp 0 cparasitic c=8f
+xcwxni xn 0 cparasitic c=8f
+.endif
 
 * Track-phase reference: a second core held in track (PH1 = PH1E = VDD, PH1R = 0, the
 * noise-reducing loop closed), its outputs parked at VCM through 1 G.

@@ -6,8 +6,8 @@
 * samples come first (CLK falls at 12.55 + 25m ns; the record is m = 4..67, 112.55 ns
 * to 1687.55 ns; the run goes on to 1715 ns so that the last hold ends inside it at the
 * slow corners).
-* The core is the schematic here: the specification binds SFDR on the extracted
-* core, which is not drawn yet (signoff/pending says so).
+* The specification binds SFDR on the extracted core: signoff/saplow_core.toml runs this
+* deck with the extracted core inside the analog top.
 .include th_fixture.spice
 
 Vinp sigp vcm0 SIN(0 0.5 9.375meg 0 0 0)
@@ -16,6 +16,10 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
+* reltol 3e-4 (the project's 1e-4 elsewhere): at ss_cold, the row's worst corner, SFDR
+* 62.371 dB against 62.619 dB at 1e-4 on the schematic core (-0.25 dB, a tenth of the
+* 2.6 dB margin), in 10.3 CPU-minutes instead of about 22; 1e-3 moved it 0.69 dB.
+.option reltol=3e-4
 .tran 10p 1715n 0 50p
 .control
 run

@@ -1,0 +1,110 @@
+"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
+
+usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [KEPT_GATE ...]
+
+Magic writes each gate finger of the drawn core as a device of its own (278 MOS
+instances where the schematic has 22), and the whole-circuit transients spend most of
+their time in the MOS models. Fingers with the same gate, bulk, model and length whose
+source and drain join the same two nets are one device: they become one instance with
+ng = the number of fingers, w = their summed width, and ad, as, pd, ps summed (the kit's
+model takes the areas as given, as totals, when they are given). Source and drain are
+taken in the orientation that most of the fingers have. Capacitors, resistors and every
+other line pass through unchanged, so the netlist keeps all of the extraction's
+capacitance. A device line that can't be read stops the script: nothing is guessed.
+
+Fingers whose gate is one of the KEPT_GATE nets stay as drawn. The kit's model does
+not treat ng fingers as ng single-finger devices in parallel: for the preamp's pair
+(160u, 16 fingers) the multi-finger device has ~12% less gate capacitance and several
+times the gate resistance of its fingers in parallel (AC at 1 GHz, tt), which moved
+the noise ratio from 0.503 to 0.552 at tt. Its fingers stay single.
+"""
+import collections
+import re
+import sys
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\s+(.*)$", re.I)
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parameters(text):
+    found = {}
+    for word in text.split():
+        if "=" not in word:
+            raise ValueError(f"unreadable parameter {word!r}")
+        key, item = word.split("=", 1)
+        found[key.lower()] = item
+    return found
+
+
+def merge(lines, kept=()):
+    """The netlist's lines with parallel fingers merged: (lines, fingers in, devices out).
+
+    Fingers gated by a net in kept pass through as drawn."""
+    groups = collections.OrderedDict()
+    out, fingers = [], 0
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            if line.lstrip().lower().startswith("x") and re.search(r"sg13_(hv|lv)_[np]mos", line, re.I):
+                raise ValueError(f"unreadable MOS line: {line.strip()}")
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        if gate in kept:
+            out.append(line)
+            continue
+        found = parameters(rest)
+        if found.get("ng", "1") != "1" or "m" in found:
+            raise ValueError(f"{name} is not a single finger: {line.strip()}")
+        key = (gate, bulk, model, found["l"], frozenset((drain, source)))
+        groups.setdefault(key, []).append((name, drain, source, found))
+        fingers += 1
+        if len(groups[key]) == 1:
+            out.append(key)
+    merged = []
+    for item in out:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        members = groups[item]
+        gate, bulk, model, length, _ = item
+        orientation = collections.Counter((drain, source) for _, drain, source, _ in members)
+        drain, source = orientation.most_common(1)[0][0]
+        sums = {key: sum(value(found[key]) for *_, found in members) for key in SUMMED}
+        extra = {key: found for key, found in members[0][3].items() if key not in SUMMED + ("l", "ng")}
+        words = [f"{key}={sums[key]:.6g}" for key in SUMMED] + [f"l={length}", f"ng={len(members)}"]
+        words += [f"{key}={item}" for key, item in extra.items()]
+        merged.append(f"{members[0][0]} {drain} {gate} {source} {bulk} {model} {' '.join(words)}\n")
+    return merged, fingers, len(groups)
+
+
+def main(source, target, kept):
+    with open(source) as handle:
+        lines = handle.readlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        sys.exit(f"merge_fingers: {source} holds no subcircuit")
+    try:
+        merged, fingers, devices = merge(lines, set(kept))
+    except (ValueError, KeyError) as error:
+        sys.exit(f"merge_fingers: {source}: {error}")
+    if fingers == 0:
+        sys.exit(f"merge_fingers: {source} holds no MOS device")
+    with open(target, "w") as handle:
+        handle.write(f"* {source} with {fingers} MOS fingers merged into {devices} devices, the fingers"
+                     f" gated by {' '.join(kept) or 'no net'} kept (written by layout/merge_fingers.py)\n")
+        handle.writelines(merged)
+    print(f"merge_fingers: {fingers} fingers -> {devices} devices")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])
