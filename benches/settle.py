@@ -14,7 +14,7 @@ import numpy as np
 from holds import HoldError, sampling_edge
 from meas import raw, settle, wave
 
-T_SAMPLE = 137.55e-9  # the CLK falling edge whose sample is judged
+T_SAMPLE = 87.55e-9  # the CLK falling edge whose sample is judged
 TCLK = 25e-9
 
 
