@@ -145,3 +145,48 @@ the change stated. Noise figures are estimates from .noise. The block notes in
    1 ps in the clock generator's drivers, at tt and ss_hot. Fix: 1 TOhm from every node
    to ground in the fixture (rshunt, ~3 pA) and startup's transient from the operating
    point with the supplies at 0 V (scratch runs of both decks converged).
+
+## Corners, crossings, the drawn core and CI's cost
+
+Runs named `signoff sim signoff/saplow_core.toml BENCH --corner C` simulate the
+extracted core (Magic's C-only extraction of `layout/saplow_core.py`'s GDS, fingers
+merged as in entry 3) inside the analog top, the other blocks as schematics.
+
+1. **track_noise's conventional run (NR_EN = 0) at ss_hot converged only by ngspice's
+   transient fallback** (gmin and source stepping failed; signoff noted it). Cause: the
+   charge integrator's node q was held only by 1 GOhm, so each Newton step threw it to
+   kilovolts (removing the two F sources converged at once). Fix: a noiseless 2.5 MH
+   inductor holds q at 0 V in DC (resonance with the 1 pF at 100 Hz, 2e-4 of the power
+   at 10 kHz): every operating point of the bench converges by itself, with the same
+   figures (noise_ratio_conv 1.1574 at ss_hot before and after). Every bench that
+   reads an operating point now fails when its log shows the fallback (meas.oplog).
+2. **The extracted core took 19 CPU-minutes for the SFDR record at tt at reltol 1e-3**
+   (schematic: ~7). Cause: Magic writes each gate finger as a device of its own (278
+   MOS instances where the schematic has 26), and the whole-circuit transients spend
+   their time in the MOS models. Fix: layout/merge_fingers.py merges parallel fingers
+   into one multi-finger device, with the same nets and every extracted capacitor.
+3. **Merging every finger moved the noise ratio from 0.503 to 0.552** (track_noise on the
+   extracted core, tt). Cause: the kit's model does not treat ng fingers as ng single
+   fingers in parallel; for the pair (160u, 16 fingers, AC at 1 GHz, tt, scratch) the
+   multi-finger device has ~12% less gate capacitance and several times the gate
+   resistance. Fix: the pair's fingers (gates XP, XN) stay as drawn: 0.5033 against
+   0.5029 with nothing merged.
+4. **A crossing missed the ph1e lead: 0.258 ns** (make crossings: clkgen at ss, 85 C,
+   3.0 V with the low rppd and cap_cmim corners; row 0.3 ns). Cause: the lead is an
+   rppd-C delay less five inverters, so slow MOS with a short R*C is its worst case,
+   which no corner holds (the slow corners take wcs passives). Fix: the lead's rppd
+   26.7u -> 31.7u (0.340 ns there). PH1R starts with the delayed AD, so ph1r fell to
+   2.49 ns at ff_cold (row 2.5 ns); its rppd 178u -> 186u: 2.64-3.87 ns over the
+   corners. The case stays a row of the crossings configuration (benches/crossings.toml,
+   make crossings); the sign-off configurations' corners are locked and can't hold a
+   MOS and passives crossing.
+5. **A wider S_IN made the SFDR worse**: 1.6x (wn 160u, wp 640u) gave 59.98 dB at
+   ss_cold against 61.93 dB (schematic, reltol 1e-3, scratch). Cause: S_IN's junctions
+   load the 50 Ohm source. The held samples' third harmonic at ss_cold splits into the
+   input at the pins, distorted by the junctions through the source (-66.9 dBc), S_IN's
+   drop (-72.4 dBc, in phase with it), the hold (-69.6 dBc) and X's residual
+   (-82.5 dBc). Fix: none: S_IN stays as it is, and the row is met on the extracted
+   core (see the README's table).
+6. **reltol 1e-3 moved the SFDR by 0.69 dB at ss_cold** (62.619 -> 61.926 dB on the
+   schematic core), more than a quarter of the row's 2.6 dB margin there. Fix: the sfdr
+   deck runs at 3e-4 (62.371 dB, -0.25 dB).
