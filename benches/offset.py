@@ -3,7 +3,9 @@
 The mean of the held outputs of the samples taken at 62.55 and 87.55 ns (the first two
 periods let the bias and the outputs settle after the operating point), each read at
 the end of its hold as in track_hold. Also prints their difference, which shows a
-sample that had not settled.
+sample that had not settled, and X's differential voltage at the sampling edges
+(x_track_mv): the track loop leaves the preamp's own offset there, and the hold OTA
+returns X to its own, so the output carries about (1+Cp/Cs) times their difference.
 """
 import os
 import sys
@@ -22,14 +24,17 @@ def main():
     tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
-    held = []
+    x_diff = tran["v(xth.xp)"] - tran["v(xth.xn)"]
+    held, x_track = [], []
     for clk_fall in SAMPLES:
         try:
             edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)
             held.append(wave.value_at(t, vout, read_time(tran, vdd, edge, TCLK)))
+            x_track.append(wave.value_at(t, x_diff, edge))
         except HoldError as error:
             sys.exit(f"offset: {error}")
     print(f"offset_spread_mv = {(held[1] - held[0]) * 1e3:.4f}")
+    print(f"x_track_mv = {np.mean(x_track) * 1e3:.4f}")
     print(f"offset_mv = {np.mean(held) * 1e3:.4f}")
 
 

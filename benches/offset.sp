@@ -6,10 +6,10 @@ Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
-.save v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+.save v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
 .tran 10p 115n 0 50p
 .control
 run
-write offset.raw v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+write offset.raw v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
 .endc
 .end

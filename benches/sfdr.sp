@@ -16,10 +16,11 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
-* reltol 3e-4 (the project's 1e-4 elsewhere): at ss_cold, the row's worst corner, SFDR
-* 62.371 dB against 62.619 dB at 1e-4 on the schematic core (-0.25 dB, a tenth of the
-* 2.6 dB margin), in 10.3 CPU-minutes instead of about 22; 1e-3 moved it 0.69 dB.
-.option reltol=3e-4
+* reltol 1e-3 (the project's 1e-4 elsewhere): on the extracted core at ss_cold, the
+* row's worst corner, SFDR 63.603 dB against 63.805 dB at 1e-4 (-0.20 dB; a quarter of
+* the 3.8 dB margin is 0.95 dB) and 63.952 dB at 3e-4, in about 10 CPU-minutes instead
+* of 22.7. (On the schematic core 1e-3 had moved it 0.69 dB of a 2.6 dB margin.)
+.option reltol=1e-3
 .tran 10p 1715n 0 50p
 .control
 run

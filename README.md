@@ -21,111 +21,133 @@ Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no t
     CLK, TRK, NR_EN (DVDD) --> clock generator (level shifter, latches, non-overlap) --> ph1, ph1e, ph1r, ph2
     IBIAS (20 uA in), PD --> cascode bias bank --> VBN, VBNC (preamp tail, OTA), VBP, VBPC (OTA)
 
-| Block | File | Subcircuit |
-|---|---|---|
-| Transmission-gate switch | `ip/tg.spice` | `saplow_tg` |
-| GM preamp with R_L, R_FB, cascoded tail | `ip/preamp.spice` | `saplow_preamp` |
-| Sampling core: S_IN, S_FL, S_FB, S_BY, S_YS, S_OR, Cs, preamp | `ip/core.spice` | `saplow_core` |
-| Hold OTA, two-stage Miller, class-AB output, DDA CMFB, reset | `ip/ota.spice` | `saplow_ota` |
-| Cascode bias bank, power-down | `ip/bias.spice` | `saplow_bias` |
-| Non-overlapping clock generator | `ip/clkgen.spice` | `saplow_clkgen` |
-| Analog top (with the core's estimated wire loads) | `ip/th.spice` | `saplow_th` |
+| Block | File | Subcircuit | Drawn |
+|---|---|---|---|
+| Transmission-gate switch | `ip/tg.spice` | `saplow_tg` | in the core |
+| GM preamp with R_L, R_FB, cascoded tail | `ip/preamp.spice` | `saplow_preamp` | in the core |
+| Sampling core: S_IN, S_FL, S_FB, S_BY, S_YS, S_OR, Cs, preamp | `ip/core.spice` | `saplow_core` | `layout/saplow_core.py` |
+| Hold OTA, two-stage Miller, class-AB output, DDA CMFB, reset | `ip/ota.spice` | `saplow_ota` | no |
+| Cascode bias bank, power-down | `ip/bias.spice` | `saplow_bias` | no |
+| Non-overlapping clock generator | `ip/clkgen.spice` | `saplow_clkgen` | no |
+| Analog top (with the estimated wire loads outside the core) | `ip/th.spice` | `saplow_th` | no |
 
-Ports of `saplow_th`: `VDD VSS DVDD INP INN OUTP OUTN VCM IBIAS CLK TRK NR_EN PD`.
-CLK high = track; the sample is taken when CLK falls (ph1e opens S_FB, then ph1 opens
-S_IN: bottom-plate sampling). TRK = 0 holds from the next cycle on; NR_EN = 0 keeps S_BY
-closed through track (plain auto-zero sampling, for comparison). TRK and NR_EN are
-latched while CLK is low. VCM is 1.65 V through 1 kOhm; IBIAS takes 20 uA into the pin.
+Ports of `saplow_th`:
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0-3.6 V | analog supply and ground (substrate) |
+| DVDD | supply | 1.08-1.32 V | level of CLK, TRK, NR_EN and PD |
+| INP, INN | in | VCM +- 0.5 V | differential input, 2 Vppd full scale |
+| OUTP, OUTN | out | VCM +- 0.5 V | held output, 1 pF load per side |
+| VCM | in | 1.65 V | output and input common mode (from 1 kOhm) |
+| IBIAS | in | 20 uA | reference current into the pin |
+| CLK | in | DVDD | 40 MHz; high = track, the sample is taken when CLK falls |
+| TRK | in | DVDD | 0 holds from the next cycle on; latched while CLK is low |
+| NR_EN | in | DVDD | 0 keeps S_BY closed through track (plain auto-zero sampling); latched while CLK is low |
+| PD | in | DVDD | 1 turns every bias current off |
+
+At the sampling edge ph1e opens S_FB first, then ph1 opens S_IN: bottom-plate sampling.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/saplow.toml` of CI on a clean clone
-(2026-12-20), on the schematic: every block as hand-written transistors with the analog
-top's estimated wire loads, no layout yet. Worst value over the corners tt (3.3 V,
-27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), and
-over 10 fixed mismatch seeds where a row has samples. Noise figures are estimates from
-.noise (ngspice has no periodic noise analysis). The verdict is SIGNOFF OPEN: the
-rows of the model and of the control logic, which are not built yet, stand on the open
-list.
+@@RESULTS@@
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Sampled track-phase noise power over 2kT/Cs at the same temperature (estimate from .noise; schematic and extracted) | at most 0.7 | 0.5396 |  | ff_cold | 0.4965 | 0.5396 | met on the schematic |
-| Stretch: noise ratio | at most 0.55 | 0.5396 |  | ff_cold | 0.4965 | 0.5396 | met on the schematic (stretch) |
-| Input-referred noise estimate at 85 C: track-phase sampled plus hold-phase, rms differential | at most 200 | 188.57 | uV | ff_cold temp=85 | 181.39 | 188.57 | met on the schematic |
-| SFDR, 2 Vppd at 9.375 MHz, 40 MS/s, 64-point coherent record (extracted core) | at least 60 | 62.619 | dB | ss_cold | 62.619 | 68.078 | met on the schematic |
-| Stretch: SFDR | at least 70 | 62.619 | dB | ss_cold | 62.619 | 68.078 | missed on the schematic (stretch) |
-| Full-scale step settles to 0.1% after the hold edge | at most 10 | 8.4811 | ns | ss_cold | 6.6402 | 8.4811 | met on the schematic |
-| Hold OTA open-loop DC gain, differential | at least 70 | 79.8 | dB | ss_hot | 79.8 | 86.9 | met on the schematic |
-| Hold OTA DC gain under mismatch | at least 70 | 79.05 | dB | ss_hot sample 6 | 79.05 | 87.21 | met on the schematic |
-| Phase margin of the track-phase preamp loop with R_FB | at least 55 | 90.85 | deg | ss_cold | 90.85 | 92.13 | met on the schematic |
-| Preamp loop phase margin under mismatch | at least 55 | 90.76 | deg | ss_cold sample 5 | 90.76 | 92.44 | met on the schematic |
-| Phase margin of the hold loop (OTA with flipped-around Cs, 1 pF load) | at least 55 | 63.52 | deg | ff_cold | 63.52 | 72.69 | met on the schematic |
-| Hold loop phase margin under mismatch | at least 55 | 60.34 | deg | ff_cold sample 6 | 60.34 | 74.57 | met on the schematic |
-| Phase margin of the OTA's common-mode feedback loop in hold | at least 45 | 68 | deg | ff_cold | 68 | 76.29 | met on the schematic |
-| Whole circuit: largest error of a held output against the sampled input, typical | at most 2 | 0.2367 | mV | tt | 0.2367 | 0.2367 | met on the schematic |
-| Whole circuit: largest error of a held output against the sampled input | at most 5 | 2.3469 | mV | ss_hot | 0.2367 | 2.3469 | met on the schematic |
-| From the end of the supply ramp until bias currents and output common mode are within 5% of final | at most 5 | 1.075 | us | ss_cold | 0.675 | 1.075 | met on the schematic |
-| Power from both supplies at 40 MS/s, typical | at most 10 | 9.6726 | mW | tt | 9.6726 | 9.6726 | met on the schematic |
-| Real-number model's noise ratio against the transistors', same corner | at most 10 |  | % |  |  |  | not measured |
-| Control logic: failed checks in its self-checking and reset benches | at most 0 |  |  |  |  |  | not measured |
-| Control logic: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Control logic: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Control logic: violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Held value with TRK and NR_EN changing 50 ps from CLK's edges, whole circuit (same bar as function_tt) | at most 2 | 0.2151 | mV | tt | 0.2151 | 0.2151 | met on the schematic |
-| ph1 pulses shorter than 10 ns with TRK and NR_EN changing near CLK's edges, whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Clock generator: every phase and complement toggles each period at full swing (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Clock generator: ph1/ph2 non-overlap gap on the loaded lines | at least 0.3 | 0.5007 | ns | ff_cold | 0.5007 | 0.8807 | met on the schematic |
-| Clock generator: ph1e falls before ph1 (S_FB opens first) | at least 0.3 | 0.3557 | ns | ff_cold | 0.3557 | 0.4565 | met on the schematic |
-| Clock generator: ph1r (S_BY) width | at least 2.5, at most 4 | 2.5673 | ns | ff_cold | 2.5673 | 3.7685 | met on the schematic |
-| Clock generator: from ph1r's end to the sampling edge (>= 4 time constants of the noise loop at ss_hot) | at least 6.4 | 7.5271 | ns | ss_hot | 7.5271 | 9.0486 | met on the schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: every phase at full swing | at least 1 | 1 |  | ss_cold dvdd=1.08 vdd=3.6 | 1 | 1 | met on the schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: non-overlap gap | at least 0.3 | 0.6446 | ns | ss_cold dvdd=1.08 vdd=3.6 | 0.6446 | 0.6446 | met on the schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1e lead | at least 0.3 | 0.4993 | ns | ss_cold dvdd=1.08 vdd=3.6 | 0.4993 | 0.4993 | met on the schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1r width | at least 2.5, at most 4 | 3.6347 | ns | ss_cold dvdd=1.08 vdd=3.6 | 3.6347 | 3.6347 | met on the schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: every phase at full swing | at least 1 | 1 |  | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 1 | 1 | met on the schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: non-overlap gap | at least 0.3 | 0.693 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 0.693 | 0.693 | met on the schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1e lead | at least 0.3 | 0.3109 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 0.3109 | 0.3109 | met on the schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1r width | at least 2.5, at most 4 | 2.6234 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 2.6234 | 2.6234 | met on the schematic |
-| Clock generator: runt phases with TRK and NR_EN changing 10 and 50 ps from CLK's edges (review finding L4) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+## The drawn core
 
-The technique at work (track_noise, typical, schematic): sampled noise 0.520 of 2kT/Cs
-with the noise-reducing loop, 1.292 with NR_EN = 0 (S_BY closed through track: plain
-auto-zero sampling). Power at typical by block (power bench): core 3.25 mW, OTA and CMFB
-4.61 mW, bias 0.15 mW, clock generator 1.67 mW, 9.67 mW in all. Aperture delay 1.6 ns at
-tt (sfdr bench): the track loop's residual on X lags the input.
+![saplow_core, drawn](doc/img/saplow_core_layout.png)
 
-![Whole circuit at typical](doc/img/sim_tt.png)
+`layout/saplow_core.py` (one klayout.db script, run by `$PYTHON_EXE`) places the kit's
+PCells and draws every wire of `saplow_core`: 136 x 253 um, 34 439 um2, zero DRC errors
+in the kit's deck and an LVS match (52 devices, 18 ports) in CI's sign-off run. From the
+bottom: the phase bus and the pins, the switch band (S_IN, S_FL, S_OR), the Cs array
+(eight 250 fF units in common centroid, a ring of 16 dummies), the small switches
+(S_FB, S_BY, S_YS), the pair as a cross-coupled quad over its cascoded tail, and R_L
+and R_FB as one row of interleaved rppd segments with dummies. X runs on TopMetal1,
+mirrored between the sides and away from the phase lines.
 
-The plot is `make sim`'s: the track_hold bench at tt on the schematic (taken from the
-same CI run's raw file).
+Magic's C-only extraction (`signoff extract`, `make layout`) puts 75.8 fF on XP and
+75.9 fF on XN (0.16 fF apart), 169 fF on each P (77 fF of it to the input inside S_IN)
+and 1238 fF of wiring in all. Signoff simulates that netlist with each device's
+parallel fingers merged into one multi-finger device (`layout/merge_fingers.py`), but
+for the pair's, whose multi-finger model differs from its fingers in parallel (the
+design notes, entry 3 of the layout section). At ss_cold, the SFDR row's worst corner,
+merging moved the SFDR by 0.03 dB (63.921 dB with every finger, 63.952 dB merged, both
+at reltol 3e-4) and cut the run from 26.8 to about 16 CPU-minutes.
+
+## Margins on the extracted core
+
+`make extracted-margins` runs the benches whose rows are judged on the schematic with
+the extracted core in its place (`doc/records/extracted_margins.txt`, this step's run):
+
+| Figure | Schematic (worst) | Extracted core (worst) | Limit |
+|---|---|---|---|
+| Power at tt | @@P_SCH@@ mW | 9.71 mW | 10 mW |
+| Total noise at 85 C (estimate from .noise) | @@TN_SCH@@ uV | 190.5 uV (ff_cold) | 200 uV |
+| Settling | @@ST_SCH@@ ns | 8.47 ns (ss_cold) | 10 ns |
+| Hold loop phase margin | @@HPM_SCH@@ deg | 64.0 deg (ff_cold), beta 0.591 | 55 deg |
+| Preamp loop phase margin | @@PPM_SCH@@ deg | 90.3 deg (ss_cold) | 55 deg |
+| X's track common mode | 1.915-2.737 V | 1.915-2.737 V | OTA input range, below |
+
+X = VDD - I*R_L follows VDD, and under mismatch it spans 1.908 V (ss_hot) to 2.795 V
+(ff_cold) over the fixed seeds. The hold OTA takes it: its gain is at least 79 dB with its
+inputs 0.15 V beyond either end under mismatch (rows ota_gain_cm_low and
+ota_gain_cm_high), so R_L stays as it is.
+
+## Output offset under mismatch
+
+@@OFFSET@@
+
+## Crossings
+
+`make crossings` runs each block's shortest bench at the crossings that the
+specification's ranges allow and no corner holds (`benches/crossings.toml`): slow and
+cold at 3.6 V, fast and hot at 3.0 V, slow MOS with the low rppd and cap_cmim corners
+(at 85 C, 3.0 V) and fast MOS with the high ones (at -40 C, 3.6 V), plus the clock
+generator at the two VDD and DVDD pairs of the configuration's rows. Every figure met
+its row there (`doc/records/crossings.txt`) after one mend: the ph1e lead was 0.258 ns
+with slow MOS and the low passives, and its delay was lengthened (design notes).
+
+@@CROSSINGS@@
 
 ## Use
 
 Two commands, from the checkout:
 
     make sim     # the whole circuit at typical: doc/img/sim_tt.png (inputs, phases, held outputs)
-    make test    # the measurement tests (pytest), then `signoff run signoff/saplow.toml`
+    make test    # pytest, the drawn core, then `signoff run` on both configurations
 
-The project needs the sign-off command `signoff` (installed on the chip machine, with
-ngspice and the IHP SG13G2 kit under $PDK_ROOT). `signoff run` ends with one verdict
-line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the open list, `signoff/pending`, which CI prints: a row not met yet, with its
-measured figure and reason, and under keys with no colon the parts of the
-specification not built yet.
+Each target installs the Python packages it imports (numpy, scipy, pytest,
+matplotlib: `pip install -e .[test,plot]`) and checks the tools it calls: the sign-off
+command `signoff`, ngspice, KLayout (with `$PYTHON_EXE`, a Python that has the klayout
+module), Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`, all of them on the
+chip machine. `signoff run` ends with one verdict line; only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the open list,
+`signoff/pending`, which CI prints: a row not met yet, with its measured figure and
+reason, and under keys with no colon the parts of the specification not built yet.
 
-More make targets (longer runs, recorded in `doc/records/`): `make ron-sweep` (S_IN's
-on-resistance over VCM +- 0.5 V at the four corners), `make crossings` (the clock
-generator at the supply pairs that no corner holds).
+There are two sign-off configurations. `signoff/saplow.toml` (kind models) judges every
+row on the schematic, every block as hand-written transistors with estimated wire
+loads. `signoff/saplow_core.toml` (kind analog) judges the drawn core: DRC, LVS,
+extraction, and the noise ratio and SFDR at every corner with the extracted core inside
+the analog top and the other blocks as schematics.
+
+More make targets, each recorded in `doc/records/`: `make ron-sweep` (S_IN's
+on-resistance over VCM +- 0.5 V), `make crossings`, `make mismatch-offset` and
+`make extracted-margins`. `make layout` writes the GDS into `build/` and the layout's
+PNG.
 
 ## Layout of the repository
 
 - `ip/`: the blocks, hand-written SPICE, one block a file, sizes explained beside the devices.
+- `layout/`: the drawn core's klayout.db script, and the finger merge of its extraction.
 - `benches/`: plain ngspice decks, one for each figure, with their post scripts;
   `th_fixture.spice` is the application around the whole circuit, `core_static.spice`
-  the static-phase fixture of the noise benches.
+  the static-phase fixture of the noise benches, `crossings.toml` the crossings' runs.
 - `meas/`: the measurement package (ngspice raw files, noise integration, coherent FFT
-  and SFDR, settling, phase margin with Tian's probe, edge times); `tests/` tests it.
-- `signoff/`: the sign-off configuration (`saplow.toml`), the locked limits it includes,
-  and the open list (`pending`).
-- `doc/`: design notes (each failure met, with cause and fix), the review table, records.
+  and SFDR, settling, phase margin with Tian's probe, edge times, ngspice's log);
+  `tests/` tests it, and `tests/faults/` holds the planted faults.
+- `signoff/`: the two sign-off configurations, the locked limits they include, and the
+  open list (`pending`).
+- `doc/`: the design review (`design_review.rst`), design notes (each failure met, with
+  cause and fix), CI's cost by bench (`ci-cost.md`), records of the longer runs.
+- `tools/`: the plot of `make sim` and the CI cost table.
