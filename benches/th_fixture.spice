@@ -59,10 +59,6 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 * and the start of the supply ramp (startup) stopped on a singular matrix or a
 * vanishing time step in the clock generator's drivers.
 .options rshunt=1e12
-* The PMOS bias lines, X and Y follow VDD: guesses at tt's distance from VDD (fixed
-* values, tt's, left 5 of the 10 mismatch seeds at ss_hot without an operating point).
-.nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)={vdd-0.96} v(xth.vbpc)={vdd-1.39}
-+ v(ibias)=1.4
+.nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)=2.34 v(xth.vbpc)=1.91 v(ibias)=1.4
 .nodeset v(xth.ph1)={vdd} v(xth.ph1b)=0 v(xth.ph1e)={vdd} v(xth.ph1eb)=0 v(xth.ph1r)=0
-+ v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)={vdd-1.0} v(xth.xn)={vdd-1.0}
-+ v(xth.xcore.yp)={vdd-1.0} v(xth.xcore.yn)={vdd-1.0}
++ v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3
