@@ -45,7 +45,14 @@ layout: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
-signoff: signoff-models signoff-core
+# Both configurations at once, so that the extracted core's long SFDR runs overlap the
+# schematic's; each log is printed whole when both have ended.
+signoff: $(DEPS) tools layout
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 & models=$$!; \
+	$(SIGNOFF) run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
+	wait $$models || status=1; wait $$core || status=1; \
+	cat build/signoff-models.log build/signoff-core.log; exit $$status
 
 signoff-models: $(DEPS) tools
 	$(SIGNOFF) run $(CONFIG)

@@ -190,3 +190,18 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
 6. **reltol 1e-3 moved the SFDR by 0.69 dB at ss_cold** (62.619 -> 61.926 dB on the
    schematic core), more than a quarter of the row's 2.6 dB margin there. Fix: the sfdr
    deck runs at 3e-4 (62.371 dB, -0.25 dB).
+7. **The output offset under mismatch is 5-9 mV (sigma)**, where the plan sized each
+   pair for 1 mV (make mismatch-offset, schematic, 10 fixed seeds: see the README). X's
+   differential voltage at the sampling edge, the preamp's own offset that the track
+   loop leaves there, is 3-5 mV (sigma) of it; the hold OTA's is ~1.5 mV (ota_ac). Cause:
+   the preamp's pair is at the minimum length (0.45 um), where the kit's mismatch draws
+   a length error per device that does not scale with area (the OTA's pair met the same,
+   OTA entry 8). Fix: none in this step. A longer pair adds its gate capacitance to C_X
+   (the noise ratio and the noise loop's time constant) and is drawn already; no row
+   bounds the offset, and output-offset storage is the plan's later work.
+8. **At ss_hot, some mismatch seeds give the whole circuit no operating point**
+   (make mismatch-offset: ngspice's Newton, gmin and source stepping and the transient
+   fallback end in NaN on every node). Tried on seed 4: guesses that follow VDD,
+   noopiter, itl1 = 1000, gminsteps = 200, no guesses at all; none converged. Not
+   fixed: the record lists those seeds as failed runs. CI's whole-circuit benches run
+   without mismatch and converge at every corner.
