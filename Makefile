@@ -11,6 +11,7 @@ PYTHON      := python3
 PYTHON_EXE  ?= /opt/eda/bin/python3
 SIMDIR      := build/signoff/saplow.sim.track_hold/spec/track_hold/tt
 DEPS        := build/.python-deps
+CORNERS     := tt,ss_hot,ss_cold,ff_cold
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
@@ -84,11 +85,12 @@ crossings: $(DEPS) tools
 
 # The held output for a zero input on the 10 fixed mismatch seeds at every corner.
 mismatch-offset: $(DEPS) tools
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt,ss_hot,ss_cold,ff_cold --samples 10 $(call RECORD,doc/records/mismatch_offset.txt)
+	( $(SIGNOFF) sim $(CONFIG) offset --corner $(CORNERS) --samples 10; status=$$?; \
+	  $(PYTHON) tools/offset_table.py build/signoff/saplow.sim.offset/spec/offset || status=1; exit $$status ) \
+	  $(call RECORD,doc/records/mismatch_offset.txt)
 
 # The margins that the drawn core eats into, with the extracted core inside the analog
 # top: power at tt, the total noise at 85 C, the hold loop, settling, and X's common mode.
-CORNERS := tt,ss_hot,ss_cold,ff_cold
 extracted-margins: $(DEPS) layout
 	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner tt && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner $(CORNERS) --at temp=85 && \

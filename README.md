@@ -95,7 +95,22 @@ ota_gain_cm_high), so R_L stays as it is.
 
 ## Output offset under mismatch
 
-@@OFFSET@@
+The held output for a zero input (`make mismatch-offset`: the offset bench, four
+periods of the whole circuit, on the schematic with the 10 fixed mismatch seeds at each
+corner; `doc/records/mismatch_offset.txt`, this step's run). No row bounds it; the
+specification has none, and nothing is trimmed.
+
+| Corner | Seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) |
+|---|---|---|---|---|
+| tt | 10 | 2.27 | 7.13 | 4.25 |
+| ss_hot | 5 | -0.66 | 5.85 | 3.61 |
+| ss_cold | 10 | 2.05 | 5.27 | 3.18 |
+| ff_cold | 10 | 2.77 | 9.18 | 5.26 |
+
+Most of it is the preamp's own offset, which the track loop leaves on X and the hold
+multiplies by about 1 + Cp/Cs: its pair is at the minimum length, where the kit's
+mismatch is largest (design notes). At ss_hot five of the seeds found no operating
+point for the whole circuit; the record lists them as failed runs.
 
 ## Crossings
 
