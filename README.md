@@ -122,7 +122,19 @@ generator at the two VDD and DVDD pairs of the configuration's rows. Every figur
 its row there (`doc/records/crossings.txt`) after one mend: the ph1e lead was 0.258 ns
 with slow MOS and the low passives, and its delay was lengthened (design notes).
 
-@@CROSSINGS@@
+| Row's figure | Worst at the crossings | Where | Limit |
+|---|---|---|---|
+| Noise ratio (estimate from .noise) | 0.574 | ss, 85 C, 3.0 V, low passives | at most 0.7 |
+| Preamp loop phase margin | 91.2 deg | ss, -40 C, 3.6 V | at least 55 |
+| Hold OTA gain | 75.95 dB | ff, 85 C, 3.0 V | at least 70 |
+| Hold loop phase margin | 59.8 deg | ss, 85 C, 3.0 V, low passives | at least 55 |
+| CMFB phase margin | 64.5 deg | ff, 85 C, 3.0 V | at least 45 |
+| Clock: non-overlap gap | 0.526 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
+| Clock: ph1e lead | 0.339 ns | ss, 85 C, 3.0 V, low passives | at least 0.3 |
+| Clock: ph1r width | 2.698-3.736 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
+| Clock: ph1r's end to the sampling edge | 7.65 ns | ff, -40 C, 3.6 V, high passives | at least 6.4 |
+
+All from the schematic, `make crossings` of this step (after the mend).
 
 ## Use
 
