@@ -46,13 +46,21 @@ layout: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
-# Both configurations at once, so that the extracted core's long SFDR runs overlap the
-# schematic's; each log is printed whole when both have ended.
+# With 6 cores or more both configurations run at once, so that the extracted core's
+# long SFDR runs overlap the schematic's (each log is printed whole when both have
+# ended). With fewer, one after the other: two at once on 2 cores doubled each run's
+# wall time, and the longest SFDR run came near signoff's 30 minutes a run.
+CORES := $(shell nproc)
 signoff: $(DEPS) tools layout
 	@mkdir -p build; status=0; \
-	$(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 & models=$$!; \
-	$(SIGNOFF) run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
-	wait $$models || status=1; wait $$core || status=1; \
+	if [ $(CORES) -ge 6 ]; then \
+	  $(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 & models=$$!; \
+	  $(SIGNOFF) run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
+	  wait $$models || status=1; wait $$core || status=1; \
+	else \
+	  $(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 || status=1; \
+	  $(SIGNOFF) run $(CORE_CONFIG) > build/signoff-core.log 2>&1 || status=1; \
+	fi; \
 	cat build/signoff-models.log build/signoff-core.log; exit $$status
 
 signoff-models: $(DEPS) tools

@@ -44,3 +44,16 @@ def hold_end(tran, vdd, edge, period):
 def read_time(tran, vdd, edge, period):
     """When the held output is read: READ_EARLY before the end of the hold."""
     return hold_end(tran, vdd, edge, period) - READ_EARLY
+
+
+def held_outputs(tran, vdd, clk_falls, period):
+    """(edges, values): the sampling edge near each CLK fall, and the differential output
+    read at the end of its hold (read_time). Raises HoldError as the functions above."""
+    t = tran.scale
+    vout = tran["v(outp)"] - tran["v(outn)"]
+    edges, values = [], []
+    for clk_fall in clk_falls:
+        edge = sampling_edge(tran, vdd, clk_fall, period / 4)
+        edges.append(edge)
+        values.append(wave.value_at(t, vout, read_time(tran, vdd, edge, period)))
+    return np.array(edges), np.array(values)

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time, sampling_edge
+from holds import HoldError, held_outputs
 from meas import raw, wave
 
 TCLK = 25e-9
@@ -23,16 +23,12 @@ def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
     t = tran.scale
-    vout = tran["v(outp)"] - tran["v(outn)"]
     x_diff = tran["v(xth.xp)"] - tran["v(xth.xn)"]
-    held, x_track = [], []
-    for clk_fall in SAMPLES:
-        try:
-            edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)
-            held.append(wave.value_at(t, vout, read_time(tran, vdd, edge, TCLK)))
-            x_track.append(wave.value_at(t, x_diff, edge))
-        except HoldError as error:
-            sys.exit(f"offset: {error}")
+    try:
+        edges, held = held_outputs(tran, vdd, SAMPLES, TCLK)
+    except HoldError as error:
+        sys.exit(f"offset: {error}")
+    x_track = [wave.value_at(t, x_diff, edge) for edge in edges]
     print(f"offset_spread_mv = {(held[1] - held[0]) * 1e3:.4f}")
     print(f"x_track_mv = {np.mean(x_track) * 1e3:.4f}")
     print(f"offset_mv = {np.mean(held) * 1e3:.4f}")

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time, sampling_edge
+from holds import HoldError, held_outputs
 from meas import raw, spectrum, wave
 
 FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
@@ -23,17 +23,11 @@ def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "sfdr.raw"), "transient")
     t = tran.scale
-    vout = tran["v(outp)"] - tran["v(outn)"]
     vin = tran["v(inp)"] - tran["v(inn)"]
-    held, edges = [], []
-    for k in range(COUNT):
-        try:
-            edge = sampling_edge(tran, vdd, FIRST + k * TCLK, TCLK / 4)
-            held.append(wave.value_at(t, vout, read_time(tran, vdd, edge, TCLK)))
-        except HoldError as error:
-            sys.exit(f"sfdr: sample {k}: {error}")
-        edges.append(edge)
-    held, edges = np.array(held), np.array(edges)
+    try:
+        edges, held = held_outputs(tran, vdd, FIRST + TCLK * np.arange(COUNT), TCLK)
+    except HoldError as error:
+        sys.exit(f"sfdr: {error}")
     found = spectrum.sfdr(held, CYCLES)
     shifts = np.arange(-3e-9, 3e-9, 5e-12)
     misfit = [np.sqrt(np.mean((held - wave.value_at(t, vin, edges - d)) ** 2)) for d in shifts]

@@ -21,6 +21,11 @@ Vtrk trks 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
+* reltol 3e-4 (the project's 1e-4 elsewhere): err_mv 0.2472 against 0.2041 mV at tt
+* (function_tt's only corner; a quarter of its margin is 0.45 mV) and 1.4342 against
+* 1.1625 mV at ss_hot (function's worst corner; a quarter of its margin is 0.96 mV), in
+* about 30% less CPU time.
+.option reltol=3e-4
 .tran 10p 335n 0 50p
 .control
 run

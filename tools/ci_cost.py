@@ -1,12 +1,16 @@
 """Simulator time by bench, from the run folders that signoff left under build/signoff/.
 
-usage: python3 tools/ci_cost.py [BUILD_SIGNOFF_DIR]
+usage: python3 tools/ci_cost.py [BUILD_SIGNOFF_DIR [CPU_SECONDS]]
 
 Each run folder holds run.log.cmd, written when ngspice starts, and run.log, which
 ngspice writes until it ends; the time between them is the run's wall time. ngspice
 runs on one thread (set num_threads=1), so with no more runs than cores at once this is
-its CPU time too. Runs of planted faults (folders under a fault's copy) are counted
-apart. Prints a Markdown table by configuration and bench, and the total.
+its CPU time too; with more (both configurations at once) it is longer. Given the CPU
+seconds that the whole run used (user + sys, as `times` reports them), the table also
+shares them out over the benches in proportion to their wall time: an estimate, which
+also charges to the benches what was spent outside ngspice. Runs of planted faults
+(folders under a fault's copy) are counted apart. Prints a Markdown table by
+configuration and bench, and the total.
 """
 import collections
 import pathlib
@@ -28,7 +32,7 @@ def runs(top):
         yield config, bench, max(0.0, log.stat().st_mtime - cmd.stat().st_mtime)
 
 
-def main(top):
+def main(top, cpu_seconds=None):
     top = pathlib.Path(top)
     if not top.is_dir():
         sys.exit(f"ci_cost: {top} is not a folder")
@@ -41,12 +45,17 @@ def main(top):
         longest[config, bench] = max(longest[config, bench], seconds / 60)
     if not minutes:
         sys.exit(f"ci_cost: no finished ngspice run below {top}")
-    print("| Configuration | Bench | Runs | Minutes | Longest run (min) |")
-    print("|---|---|---|---|---|")
+    total = sum(minutes.values())
+    share = cpu_seconds / 60 / total if cpu_seconds else None
+    print("| Configuration | Bench | Runs | Wall minutes | Longest run (wall min) | CPU minutes (estimate) |")
+    print("|---|---|---|---|---|---|")
     for key in sorted(minutes, key=lambda k: -minutes[k]):
-        print(f"| {key[0]} | {key[1]} | {count[key]} | {minutes[key]:.1f} | {longest[key]:.1f} |")
-    print(f"| all | all | {sum(count.values())} | {sum(minutes.values()):.1f} | {max(longest.values()):.1f} |")
-
+        cpu = f"{minutes[key] * share:.1f}" if share else "-"
+        print(f"| {key[0]} | {key[1]} | {count[key]} | {minutes[key]:.1f} | {longest[key]:.1f} | {cpu} |")
+    cpu = f"{total * share:.1f}" if share else "-"
+    print(f"| all | all | {sum(count.values())} | {total:.1f} | {max(longest.values()):.1f} | {cpu} |")
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    if len(sys.argv) > 3:
+        sys.exit(__doc__)
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff", float(sys.argv[2]) if len(sys.argv) > 2 else None)
