@@ -46,16 +46,17 @@ layout: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
-# With 6 cores or more both configurations run at once, so that the extracted core's
-# long SFDR runs overlap the schematic's (each log is printed whole when both have
-# ended). With fewer, one after the other: two at once on 2 cores doubled each run's
-# wall time, and the longest SFDR run came near signoff's 30 minutes a run.
+# With 6 cores or more both configurations run at once, the extracted core's four long
+# SFDR runs on 4 cores and the schematic's runs on the rest, one more than is left
+# (each log is printed whole when both have ended). With fewer, one after the other:
+# two at once on 2 cores doubled each run's wall time, and the longest SFDR run came
+# near signoff's 30 minutes a run.
 CORES := $(shell nproc)
 signoff: $(DEPS) tools layout
 	@mkdir -p build; status=0; \
 	if [ $(CORES) -ge 6 ]; then \
-	  $(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 & models=$$!; \
-	  $(SIGNOFF) run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
+	  $(SIGNOFF) run $(CONFIG) -j $$(($(CORES) - 3)) > build/signoff-models.log 2>&1 & models=$$!; \
+	  $(SIGNOFF) run $(CORE_CONFIG) -j 4 > build/signoff-core.log 2>&1 & core=$$!; \
 	  wait $$models || status=1; wait $$core || status=1; \
 	else \
 	  $(SIGNOFF) run $(CONFIG) > build/signoff-models.log 2>&1 || status=1; \

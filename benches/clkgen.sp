@@ -13,7 +13,11 @@
 * corner (doc/notes/clkgen.md).
 * rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
 * ss_cold with the smaller logic of the present cut (doc/notes/clkgen.md, failure 10).
-.options noopiter rshunt=1e12
+* reltol 3e-4 (the project's 1e-4 elsewhere): at each row's least-margin corner the
+* figures moved by a few ps (ph1e lead 0.3968 against 0.3997 ns at ff, 85 C, 3.0 V,
+* 1.32 V; ph1r 3.8701 against 3.8727 ns at ss_cold; gap 0.5005 against 0.5007 ns at
+* ff_cold), a tenth of a quarter of each margin, for 27% less CPU time.
+.options noopiter rshunt=1e12 reltol=3e-4
 
 Vdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
