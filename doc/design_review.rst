@@ -78,8 +78,10 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
    * - L5 + O3
      - Nothing is auto-zeroed; the output offset under mismatch is unpublished.
      - medium
-     - No row bounds it. The offset is measured on the 10 fixed mismatch seeds at
-       every corner and published in the README.
+     - No row bounds it. Measured on the 10 fixed mismatch seeds at every corner and
+       published in the README: sigma 5.3-9.2 mV, above the plan's 1 mV a pair,
+       because the preamp's pair is at the minimum length (design notes); not mended
+       in this step. At ss_hot 5 of the 10 seeds found no operating point.
      - make mismatch-offset (doc/records/mismatch_offset.txt).
    * - B4 + O4
      - The noise budget's items were wrong, and a model fed only gm, R_L, R_FB, R_on
@@ -112,7 +114,8 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - The core is drawn; signoff/saplow_core.toml (kind analog) runs sfdr and
        track_noise with the extracted core inside the analog top, the other blocks as
        schematics.
-     - saplow_core's rows noise_ratio and sfdr at every corner (CI).
+     - saplow_core's rows noise_ratio (0.473-0.522) and sfdr (63.6-70.1 dB) at every
+       corner in CI, SIGNOFF PASS.
    * - S2
      - hold_loop under mismatch: a 1 mV offset rails the OTA with no differential DC
        path.
@@ -136,9 +139,11 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - CI spent 232 CPU-minutes; on a 2-core machine that passes the 120 minutes
        allowed before the extracted SFDR is added.
      - high
-     - SFDR runs only on the extracted core; whole-circuit records shortened; speed
-       options shown against the figure at the row's worst corner.
-     - The CPU-by-bench table of the final CI run (doc/ci-cost.md).
+     - SFDR runs only on the extracted core, its fingers merged; whole-circuit records
+       shortened; speed options shown against the figure at the row's worst corner;
+       the two configurations share the cores. Final clean-clone run: 150.2 CPU-min,
+       22 min wall on 8 cores, longest simulation 16.0 min.
+     - The CPU-by-bench table of the final CI run ("Saplow CI cost").
    * - R2
      - ``make sim`` failed on a fresh machine (matplotlib and the meas package were
        not installed).

@@ -205,3 +205,14 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    noopiter, itl1 = 1000, gminsteps = 200, no guesses at all; none converged. Not
    fixed: the record lists those seeds as failed runs. CI's whole-circuit benches run
    without mismatch and converge at every corner.
+9. **CI's cost was 232 CPU-minutes, and the drawn core's SFDR at four corners would
+   have added ~100** (the review of the first circuit). Fixes, each speed option with
+   its measured effect beside it in its deck: SFDR runs only on the extracted core, at
+   reltol 1e-3 with the fingers merged (entry 2); track_hold one sample a level and at
+   reltol 3e-4; startup from a 0.2 us ramp; settle with three samples before the step;
+   clk_latch at 1e-3 and clkgen at 3e-4. Two clean-clone runs of `.ci/run` with both
+   configurations at once, each taking all 8 cores, used 153 and 170 CPU-minutes for
+   the same work: 12 to 16 simulations shared 8 cores, and each one's CPU time grew
+   with the crowding. Fix: the configurations share the cores (`signoff run -j`: 5 for
+   the schematic's, 4 for the extracted core's four SFDR runs). The table by bench is
+   in "Saplow CI cost".
