@@ -110,14 +110,15 @@ The technique at work (track_noise, tt): sampled noise 0.503 of 2kT/Cs with the
 noise-reducing loop and 1.164 with NR_EN = 0 (S_BY closed through track: plain auto-zero
 sampling) on the extracted core; 0.520 and 1.292 on the schematic. Power at tt by block
 (power bench, schematic): core 3.25 mW, OTA and CMFB 4.61 mW, bias 0.15 mW, clock
-generator 1.67 mW, 9.68 mW in all. The SFDR's third harmonic at ss_cold comes from the input at the
-pins (S_IN's junctions load the 50 Ohm source), S_IN's drop and the hold in about
-equal parts (design notes, "Corners, crossings, the drawn core and CI's cost", entry 5).
+generator 1.67 mW, 9.68 mW in all. In a scratch run on the schematic at ss_cold, the
+SFDR's third harmonic came from the input at the pins (S_IN's junctions load the 50 Ohm
+source), S_IN's drop and the hold in about equal parts (design notes, "Corners,
+crossings, the drawn core and CI's cost", entry 5).
 
 ![Whole circuit at typical](doc/img/sim_tt.png)
 
-The plot is `make sim`'s: the track_hold bench at tt on the schematic, run on a clean
-clone of this step.
+The plot is `make sim`'s: the track_hold bench at tt on the schematic, run on the clean
+clone of CI's final run.
 
 ## The drawn core
 
