@@ -1,7 +1,7 @@
 * Saplow analog top: the fully differential track-and-hold.
 *
 * The estimated wire loads of the core's nets stand here, outside the core
-* subcircuit, so that drawing the core later removes them without touching its
+* subcircuit, so that the extracted core replaces its inner ones without touching its
 * schematic. They are the kit's cparasitic (scaled by the corner's cap_cpara).
 *
 * saplow_th_rails is the top with one supply pin per block, so that a bench can

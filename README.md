@@ -139,8 +139,10 @@ and 1238 fF of wiring in all. Signoff simulates that netlist with each device's
 parallel fingers merged into one multi-finger device (`layout/merge_fingers.py`), but
 for the pair's, whose multi-finger model differs from its fingers in parallel (the
 design notes, "Corners, crossings, the drawn core and CI's cost", entry 3). At ss_cold, the SFDR row's worst corner,
-merging moved the SFDR by 0.03 dB (63.921 dB with every finger, 63.952 dB merged, both
-at reltol 3e-4) and cut the run from 26.8 to about 16 CPU-minutes.
+merging moved the SFDR by 0.03 dB (scratch runs of the sfdr bench on the extracted core
+at reltol 3e-4: 63.921 dB with every finger, 63.952 dB merged) and cut the run from 26.8
+to about 16 CPU-minutes. Magic renumbers the devices, so on the extracted core
+track_noise can't group its sources by block: their shares print as share_other.
 
 ## Margins on the extracted core
 
