@@ -1,9 +1,3 @@
-# Saplow: fully differential track-and-hold, IHP SG13G2, 40 MS/s.
-# make test    the meas tests, the core's layout, then the whole sign-off of both configurations (what CI runs)
-# make sim     the whole circuit at typical, with a PNG of inputs, phases and held outputs
-# make layout  the drawn core's GDS (build/), its PNG (doc/img/) and its extracted netlist
-# Longer runs, recorded in doc/records/: ron-sweep, crossings, mismatch-offset, extracted-margins
-
 CONFIG      := signoff/saplow.toml
 CORE_CONFIG := signoff/saplow_core.toml
 SIGNOFF     := signoff
@@ -16,16 +10,16 @@ CORNERS     := tt,ss_hot,ss_cold,ff_cold
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins clean
+.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins datasheet-plots clean
 
 test: pytest signoff
 
-# The meas package (numpy, scipy), pytest and matplotlib, as the project imports them.
+# Python packages the project imports
 $(DEPS): pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test,plot]"
 	@mkdir -p build && touch $@
 
-# The machine's tools: a missing one fails here, never later as a silent skip.
+# machine tools: a missing one fails here
 tools:
 	@for tool in ngspice $(SIGNOFF) klayout magic netgen; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
@@ -35,9 +29,7 @@ tools:
 pytest: $(DEPS) tools
 	$(PYTHON) -m pytest -q
 
-# The drawn core: its GDS and PNG (gds), then Magic's extraction with the parallel
-# fingers merged into multi-finger devices but for the pair (gates XP, XN), the netlist that
-# signoff simulates (layout).
+# drawn core: GDS and PNG, extraction, fingers merged but the pair's (XP, XN)
 gds: tools
 	@mkdir -p build/layout doc/img
 	$(PYTHON_EXE) layout/saplow_core.py build/layout/saplow_core.gds doc/img/saplow_core_layout.png
@@ -46,11 +38,9 @@ layout: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
-# With 6 cores or more both configurations run at once, the extracted core's four long
-# SFDR runs on 4 cores and the schematic's runs on the rest, one more than is left
-# (each log is printed whole when both have ended). With fewer, one after the other:
-# two at once on 2 cores doubled each run's wall time, and the longest SFDR run came
-# near signoff's 30 minutes a run.
+# 6 cores or more: both configurations at once, the core's four SFDR runs on 4 cores;
+# fewer: one after the other, as two at once on 2 cores doubled each run's wall time
+# and brought the longest SFDR run near signoff's 30 minutes
 CORES := $(shell nproc)
 signoff: $(DEPS) tools layout
 	@mkdir -p build; status=0; \
@@ -74,16 +64,15 @@ sim: $(DEPS) tools
 	$(SIGNOFF) sim $(CONFIG) track_hold --corner tt
 	$(PYTHON) tools/plot_sim.py $(SIMDIR)/track_hold.raw doc/img/sim_tt.png
 
-# Longer runs, outside CI. Each keeps its whole output in doc/records/, a failure too,
-# and the target fails with the run.
+# ---- LONGER RUNS (doc/records/) ----
+# each keeps its whole output, a failure too
 RECORD = > $(1) 2>&1; status=$$?; cat $(1); exit $$status
 
-# S_IN's on-resistance over VCM +- 0.5 V (review finding L3).
+# S_IN on-resistance
 ron-sweep: $(DEPS) tools
 	$(SIGNOFF) sim $(CONFIG) ron_sweep --corner tt,ss_cold,ss_hot,ff_cold $(call RECORD,doc/records/ron_sweep.txt)
 
-# Each block's shortest bench at the crossings that no corner holds, and the clock
-# generator at the two supply pairs of the configuration's rows.
+# crossings no corner holds
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh
 crossings: $(DEPS) tools
 	( for bench in track_noise preamp_loop ota_ac hold_loop cmfb_loop clkgen; do \
@@ -92,14 +81,13 @@ crossings: $(DEPS) tools
 	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85 ) \
 	  $(call RECORD,doc/records/crossings.txt)
 
-# The held output for a zero input on the 10 fixed mismatch seeds at every corner.
+# zero-input offset, 10 mismatch seeds
 mismatch-offset: $(DEPS) tools
 	( $(SIGNOFF) sim $(CONFIG) offset --corner $(CORNERS) --samples 10; status=$$?; \
 	  $(PYTHON) tools/offset_table.py build/signoff/saplow.sim.offset/spec/offset || status=1; exit $$status ) \
 	  $(call RECORD,doc/records/mismatch_offset.txt)
 
-# The margins that the drawn core eats into, with the extracted core inside the analog
-# top: power at tt, the total noise at 85 C, the hold loop, settling, and X's common mode.
+# margins on the extracted core
 extracted-margins: $(DEPS) layout
 	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner tt && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner $(CORNERS) --at temp=85 && \
@@ -107,6 +95,10 @@ extracted-margins: $(DEPS) layout
 	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner $(CORNERS) && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) settle --corner $(CORNERS) ) \
 	  $(call RECORD,doc/records/extracted_margins.txt)
+
+# datasheet PNGs from the results of make test
+datasheet-plots: $(DEPS)
+	$(PYTHON) tools/plot_datasheet.py build/signoff
 
 clean:
 	rm -rf build

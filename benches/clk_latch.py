@@ -1,18 +1,3 @@
-"""Post of the clk_latch bench: no runt on any phase line while TRK and NR_EN change
-near CLK's edges.
-
-Every phase line is judged after 20 ns (start-up excluded). Samples below 0.1*VDD are
-low (L), above 0.9*VDD high (H), else in between (M). A runt is an excursion L-M-L or
-H-M-H (the line left a rail by 10% and came back without reaching the other's 90%),
-or a whole pulse (50% to 50%) shorter than the shortest legal one: 2 ns for PH1R/PH1RB
-(its width at NR_EN = 1 is 2.5-4 ns), 8 ns for the others (~11-12 ns).
-
-  runt_count    runts over all eight lines (the post fails unless 0)
-  n_ph1         whole PH1 pulses in the record (TRK = 0 for some periods drops some)
-  n_ph1r_long   PH1R pulses longer than 6 ns (NR_EN = 0 for some periods: > 0 expected)
-The record must show both modes working: n_ph1 below the number of periods (TRK = 0
-stopped tracking) and n_ph1r_long > 0 (NR_EN = 0 kept PH1R high), else it fails.
-"""
 import os
 import sys
 
@@ -22,6 +7,7 @@ from meas import raw, wave
 
 T_START = 20e-9
 TCLK = 25e-9
+# shortest legal pulse: PH1R 2 ns (2.5-4 ns at NR_EN = 1), the others 8 ns (~11-12 ns)
 MIN_WIDTH = {"ph1r": 2e-9, "ph1rb": 2e-9}
 LINES = ["ph1", "ph1b", "ph1e", "ph1eb", "ph1r", "ph1rb", "ph2", "ph2b"]
 

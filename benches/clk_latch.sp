@@ -1,22 +1,8 @@
-* clk_latch: TRK and NR_EN changing near CLK's edges make no runt phase (review L4)
-*
-* saplow_clkgen alone, supplies, CLK and loads as in benches/clkgen.sp (CLK 50% rises at
-* 5.1 + 25k ns and falls at 17.6 + 25k ns). The control logic launches TRK and NR_EN on
-* CLK's falling edge; here each toggles (100 ps edges, DVDD levels, through 1 kOhm)
-* 50 ps and 10 ps before and after CLK's edges, both ways:
-*   TRK   periods 2-5 at the rising edge (-50 ps to 0, +50 ps to 1, -10 ps to 0, +10 ps
-*         to 1), periods 6-9 the same at the falling edge;
-*   NR_EN periods 10-17 the same pattern.
-* The post (benches/clk_latch.py) counts runts on every phase line: an excursion that
-* leaves a rail by 10% of VDD and returns without reaching 90%, or a whole pulse
-* shorter than the shortest legal one (PH1R 2 ns, the others 8 ns). It prints
-* runt_count, n_ph1 and n_ph1r_short, and fails when runt_count is not 0.
+* clk_latch: no runt phase with TRK and NR_EN near CLK's edges
 .include ../ip/clkgen.spice
-* see benches/clkgen.sp: gmin stepping at once
-* rshunt (1 TOhm from every node to ground, ~3 pA) rescues the same divergence at
-* ss_cold with the smaller logic of the present cut (doc/notes/clkgen.md, failure 10).
-* reltol 1e-3 (the project's 1e-4 elsewhere): the figure is a count of runts, 0 at
-* ss_cold either way, in 2.3 CPU-minutes there instead of 5.6.
+* gmin stepping at once: Newton from zero diverges (NaN) on this many gain stages
+* rshunt 1 TOhm (~3 pA a node) rescues the same divergence at ss_cold (doc/notes/clkgen.md)
+* reltol 1e-3: the runt count is 0 at ss_cold either way, 2.3 CPU-minutes against 5.6
 .options noopiter rshunt=1e12 reltol=1e-3
 
 Vdd vdd 0 {vdd}
@@ -35,14 +21,10 @@ Rnr nrs nren 1k
 
 Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b saplow_clkgen
 
-* Loads: the real core (saplow_core, its switch gates on the phase lines) from its own
-* supply VDDC (so i(vdd) is the clock generator's alone), with its inputs at 1.65 V
-* through 50 Ohm (the source), its outputs held at 1.65 V, X held near its track voltage
-* (2.3 V) through 100 kOhm (in hold X has no DC path of its own), VBN/VBNC from DC
-* sources at 0.97 V and 1.38 V; plus the analog top's wire loads on the phase lines (the
-* kit's cparasitic, as in ip/th.spice: 40 fF on PH1, PH1B, PH2, PH2B, 30 fF on the
-* others). Measured gate loads at tt, track (core's designer, AC at 1 MHz): PH1 457 fF,
-* PH1B 1535 fF, PH1E 6, PH1EB 127, PH1R 5, PH1RB 59, PH2 101, PH2B 276 fF.
+* ---- LOADS ----
+* real core on its own supply VDDC, so i(vdd) is the clock generator's alone
+* X held near its track voltage through 100k: in hold X has no DC path of its own
+* phase line wires as in th.spice
 .include ../ip/core.spice
 Vddc vddc 0 {vdd}
 Vcm vcm 0 1.65

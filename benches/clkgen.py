@@ -1,32 +1,3 @@
-"""Post of the clkgen bench: timing of the phases at 40 MS/s, and the VDD current.
-
-Reads clkgen.raw (benches/clkgen.sp) and judges every clock period whose CLK rise is
-after 25 ns (the first period is start-up). Levels: CLK at DVDD/2; phases at VDD/2
-(50%), 0.1*VDD and 0.9*VDD (10% and 90%).
-
-  t_delay_ns     CLK 50% rise to PH1 50% rise (mean)
-  duty_ph1       PH1 high time at 50% over the period (mean)
-  t_gap_min_ns   the smaller non-overlap gap, worst over the record: PH1 falling 10% to
-                 PH2 rising 10%, and PH2 falling 10% to PH1 rising 10%
-  t_lead_ns      PH1E falling 50% to PH1 falling 50% (mean; the spread is checked)
-  t_ph1r_ns      PH1R high time at 50% (mean)
-  t_ph1r_end_ns  PH1R falling 50% to PH1E falling 50% (mean)
-  t_edge_max_ps  the slowest 10-90% edge of any phase line, rising or falling
-  t_edge_ph1e_ps the slowest edge of PH1E/PH1EB (the sampling edge: <= 150 ps)
-  t_edge_ph1r_ps the slowest edge of PH1R/PH1RB (<= 150 ps)
-  t_edge_ph1_ps  the slowest edge of PH1/PH1B (S_IN; relaxed bound, see ip/clkgen.spice)
-  t_edge_ph2_ps  the slowest edge of PH2/PH2B (S_FL, S_YS, S_OR; relaxed bound)
-  t_gap_b_ns     the smaller gap of the complements (S_IN's and S_FL's PMOS gates),
-                 worst over the record: PH1B rising 90% to PH2B falling 90%, and PH2B
-                 rising 90% to PH1B falling 90% (the PMOS lines' "fully off" level)
-  t_order_ns     S_IN starts to open after S_FB is fully open (worst period): the
-                 earlier of PH1 falling 90% and PH1B rising 10%, less the later of PH1E
-                 falling 10% and PH1EB rising 90%; > 0 keeps the sample set by PH1E/PH1EB
-  clk_ok         1 when every phase line toggled once a period with full swing
-  i_vdd_ua       VDD current averaged over the whole periods 50-200 ns
-  i_dvdd_ua      DVDD current, same periods
-A period where a phase does not toggle with full swing fails the post (exit 1).
-"""
 import os
 import sys
 

@@ -1,13 +1,3 @@
-"""Post of the cmfb_loop bench: pm_deg (row cmfb_pm), the worst of rest and +-FS.
-
-For each case (rest: vod = 0; fsp, fsn: vod = +1 V, -1 V) reads cmfb_loop_<case>_op.raw
-and the two AC runs of the in-phase Tian probes in the output wires
-(cmfb_loop_<case>_v.raw, _i.raw) from $SIGNOFF_DIR, and prints per case x_cm, vod,
-out_cm (V), ugf_mhz and pm_deg of the common-mode return ratio (meas.loop.tian_pair,
-mode 'cm'); then pm_rest_deg, pm_fs_deg (the worse of +-FS) and pm_deg (the worst).
-Exits non-zero with a reason when X's common mode is off its track value by > 50 mV,
-when vod is off its target by > 20 mV, or when a file, vector or crossing is missing.
-"""
 import os
 import sys
 

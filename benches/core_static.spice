@@ -1,18 +1,5 @@
-* core_static: the core loaded as in use, with static phases, for the noise benches.
-*
-* .included by track_noise.sp and total_noise.sp (not a bench of its own). The phases
-* are DC sources set by parameters, so one circuit serves track and hold:
-*   trk = 1: track (PH1 high: S_IN closed; the bench's S_FB copy closed)
-*   hld = 1: hold  (PH2 high: S_FL and S_YS closed; S_IN, S_FB, S_BY, S_OR open)
-*   byp = 1: S_BY closed with trk (NR_EN low: plain auto-zero)
-*   vxt, rx: X's DC path, a noiseless bench resistor rx to the voltage vxt (see Rxp)
-* A deck sets them with alterparam and reset in its .control.
-*
-* Loaded as in use: saplow_bias fed 20 uA from the bench (PD low) biases the core's
-* tail and the OTA; saplow_ota sits on X (INP = XN, INN = XP) with RST = PH2B, VCM
-* 1.65 V through 1 kOhm and 1 pF on each output.
-* Estimated wire loads (kit cparasitic): X 15 fF, IN 30 fF, OUT 30 fF as in th.spice;
-* P 20 fF, Y 5 fF, W 3 fF inside the core (th.spice carries them too).
+* core_static: core loaded as in use, static phases, for the noise benches
+* trk, hld, byp set the phases; vxt, rx X's DC path
 .include ../ip/core.spice
 .include ../ip/bias.spice
 .include ../ip/ota.spice
@@ -21,20 +8,20 @@
 
 Vdd vdd 0 {vdd}
 
-* Bias bank, fed as in use.
+* ---- BIAS ----
 Ibias vdd ibias 20u
 Vpd pd 0 0
 Xbias vdd 0 ibias pd vbn vbnc vbp vbpc saplow_bias
 Xwvbn vbn 0 cparasitic c=25f
 Xwvbnc vbnc 0 cparasitic c=25f
 
-* Source: VCM (the noise input reference) through 50 Ohm per side.
+* source: VCM, the noise input, 50 Ohm a side
 Vcm vcm 0 dc 1.65 ac 1
 Rsp vcm inp 50
 Rsn vcm inn 50
 
-* Phases. PH1E stays low: the core's S_FB is open and the bench's copy (gate sfb) acts
-* for it in track and is open in hold. PH1R follows byp (1 = NR_EN low).
+* ---- PHASES ----
+* PH1E low: the bench's S_FB copy acts for the core's
 Vph1 ph1 0 {vdd*trk}
 Vph1b ph1b 0 {vdd*(1-trk)}
 Vph1e ph1e 0 0
@@ -49,8 +36,8 @@ Vsfbb sfbb 0 {vdd*(1-trk)}
 Xdut vdd 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
 + saplow_core
 
-* The hold OTA on X, reset outside ph2, and the next stage's 1 pF. Vota: a 0 V ammeter
-* in the OTA's supply, so that a bench can read the OTA's current.
+* ---- OTA AND LOADS ----
+* Vota: OTA supply ammeter
 Vota vdd vddo 0
 Vcm0 vcm0 0 1.65
 Rvcm vcm0 vcmo 1k
@@ -58,7 +45,7 @@ Xota vddo 0 xn xp outp outn vcmo ph2b ph2 vbn vbp vbpc saplow_ota
 Clp outp 0 1p
 Cln outn 0 1p
 
-* Estimated wire loads, as in th.spice (the core's inner ones for its schematic only).
+* wire loads as in th.spice
 Xwxp xp 0 cparasitic c=7f
 Xwxn xn 0 cparasitic c=7f
 Xwip inp 0 cparasitic c=30f
@@ -76,8 +63,8 @@ Xwwp xdut.wp 0 cparasitic c=3f
 Xwwn xdut.wn 0 cparasitic c=3f
 .endif
 
-* S_FB copies with their ammeters, and the charge integrator (measurement only):
-* v(q) = dQ_diff/1pF, the differential charge that crossed onto the X islands.
+* ---- CHARGE INTEGRATOR ----
+* S_FB copies with ammeters; v(q) = dQ_diff/1pF
 Xsfbp xp amp sfb sfbb vdd 0 saplow_sw_fb
 Xsfbn xn amn sfb sfbb vdd 0 saplow_sw_fb
 Vamp amp xdut.wp 0
@@ -85,23 +72,20 @@ Vamn amn xdut.wn 0
 Fqp 0 q Vamp 1
 Fqn q 0 Vamn 1
 Cq q 0 1p
-* Lq holds q at 0 V in DC (noiseless, resonance with Cq at 100 Hz, far below the band:
-* it moves the integrated power by 2e-4 at 10 kHz). A 1 GOhm in its place let each
-* Newton step throw q to kilovolts: at ss_hot with S_BY closed the operating point then
-* converged only by ngspice's transient fallback.
+* Lq holds q at 0 V in DC, noiseless; resonance at 100 Hz moves the power by 2e-4 at
+* 10 kHz. With 1 GOhm instead each Newton step threw q to kilovolts, and at ss_hot with
+* S_BY closed the operating point converged only by ngspice's transient fallback
 Lq q 0 2.5Meg
 
-* Hold configuration: X's DC path to its track voltage (noiseless, far below band).
-* 1 GOhm in track; a deck lowers rx for a hold operating point where it must (with
-* 1 GOhm track_noise's hold operating point, the OTA open-loop in DC, ended at a false
-* solution, X 0.84 V below the source it is tied to; see track_noise.sp).
+* ---- X DC PATH ----
+* noiseless, corner ~100 Hz, far below the band
 Rxp xp vxt {rx} noisy=0
 Rxn xn vxt {rx} noisy=0
 Vxt vxt 0 {vxt}
-* AC charge into X (AC runs only; .noise ignores it): 1 uA into XP, out of XN.
+* AC charge into X
 Ixd xn xp dc 0 ac 1u
 
-* Cs references at this corner: one core unit, and the P wire load estimate.
+* Cs references
 Vcu cu 0 dc 0 ac 1
 Xcu cu 0 cap_cmim w=12.86u l=12.86u
 Vcb cb 0 dc 0 ac 1

@@ -1,16 +1,3 @@
-"""Post of the hold_loop bench: pm_deg (rows hold_pm, hold_pm_mc) and what it rests on.
-
-Reads, from $SIGNOFF_DIR, the deck's operating point (hold_loop_op.raw) and its two AC
-runs (hold_loop_v.raw: voltage injection; hold_loop_i.raw: current injection, both with
-the two probes in anti-phase). Prints
-  x_cm, x_track  X's common mode in hold and its track-phase value (V)
-  vod            the differential output at the operating point (V)
-  beta           |(vXP - vXN)/(vOUTP - vOUTN)| at 10 MHz in the voltage run
-  pm_deg, ugf_mhz  of the differential return ratio (meas.loop.tian_pair, mode 'dm')
-and exits non-zero, with a one-line reason, when X's common mode is off its track value
-by more than 50 mV or when |vod| > 1 V (a margin read on a railed or biased-off OTA
-means nothing), or when a file or vector is missing.
-"""
 import os
 import sys
 

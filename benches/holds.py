@@ -1,18 +1,9 @@
-"""The sampling edges and hold ends of a whole-circuit run, for the posts of track_hold,
-sfdr, settle and latch.
-
-A sample is taken when ph1e falls through VDD/2 (S_FB opens: the charge on X is
-frozen). Its hold ends when the first of the lines that end it starts to move: ph2
-leaving 90% of VDD as it falls, or ph2b leaving 10% as it rises (PH2 and PH2B open
-S_FL and close S_OR and the OTA's reset, and couple into the outputs through those
-switches' gates from the start of their edges, ~0.3 ns before their 50% points with
-the slower edges). The held output is read READ_EARLY before that instant, as the next
-stage would sample it.
-"""
 import numpy as np
 
 from meas import wave
 
+# PH2 and PH2B couple into the outputs through the switch gates from the start of
+# their edges, ~0.3 ns before their 50% points on the slower edges
 READ_EARLY = 0.1e-9
 
 

@@ -1,10 +1,3 @@
-"""Post of the latch bench: latch_err_mv and runt_count.
-
-For every sampling edge (ph1e falling through VDD/2) after 100 ns whose hold ends
-within the record, the held differential output at the end of the hold
-(holds.read_time) is compared with the differential input at the pins at that edge. ph1 pulses (VDD/2 to VDD/2) shorter than 10 ns are
-runts. A record with fewer than six judged holds fails: the clock stopped.
-"""
 import os
 import sys
 

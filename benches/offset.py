@@ -1,12 +1,3 @@
-"""Post of the offset bench: offset_mv, the held differential output for a zero input.
-
-The mean of the held outputs of the samples taken at 62.55 and 87.55 ns (the first two
-periods let the bias and the outputs settle after the operating point), each read at
-the end of its hold as in track_hold. Also prints their difference, which shows a
-sample that had not settled, and X's differential voltage at the sampling edges
-(x_track_mv): the track loop leaves the preamp's own offset there, and the hold OTA
-returns X to its own, so the output carries about (1+Cp/Cs) times their difference.
-"""
 import os
 import sys
 

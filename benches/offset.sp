@@ -1,4 +1,4 @@
-* offset: held output for a zero input, whole circuit (make mismatch-offset; no row)
+* offset: held output for a zero input
 .include th_fixture.spice
 
 Vinp sigp vcm0 0

@@ -1,13 +1,3 @@
-"""Post of the ota_ac bench: gain_db (rows ota_gain, ota_gain_mc) and what it rests on.
-
-Reads ota_ac_op.raw (operating point) and ota_ac.raw (AC, 1 V differential drive) from
-$SIGNOFF_DIR. Prints vin_cm, x_track, out_cm, vod (V), vos_mv (the input difference
-the DC feedback settles at: the input-referred offset, mV), gain_db (|vOUT_d/vIN_d| at the
-first AC point, 1 Hz: the static gain, the DC feedback being open there), f3db_khz and
-ugf_mhz (where |vOUT_d/vIN_d| falls through 1). Exits non-zero with a reason when the
-output is outside the signal range (|vod| > 1 V), when the input common mode is off
-X's track value by > 50 mV, or when the gain never crosses unity.
-"""
 import os
 import sys
 

@@ -1,9 +1,3 @@
-"""Post of the power bench: p_mw and each block's mean current.
-
-P = sum over supply sources of V * mean(-i(V)) over 8 whole periods from 100 ns, with
-the mean an integral over each period (meas.wave.period_means). A source that takes
-current in (a negative mean) is printed as it is and counted with its sign.
-"""
 import os
 
 import numpy as np

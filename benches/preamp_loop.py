@@ -1,18 +1,3 @@
-"""Post of the preamp_loop bench: pm_deg, the preamp loop's phase margin.
-
-T = meas.loop.tian_pair(V(AP), V(AN), i(VtianP), i(VtianN), 'dm') from the two probe
-runs; pm_deg and the UGF from meas.loop.phase_margin(f, T).
-tau_ns = 1/(2*pi*f_3dB), f_3dB where |Z_X| = |(v(xp)-v(xn))/2| per unit injected
-current first falls to 1/sqrt(2) of its low-frequency value (log interpolation).
-Also: i_core_ma (the core's supply current: the preamp's tail, the core's only DC
-current), i_bias_ota_ma (the bench's other supply: bias bank and OTA), t0 (|T| at the
-lowest frequency), g_ms (1/Z_X at low frequency: the loop's
-conductance G), cx_eff_pf (G*tau: the capacitance the loop charges) and x_cm.
-X's track common mode is designed to stay in 1.9-2.75 V (the OTA's input range and the
-tail's headroom); it is printed. The post exits non-zero when it is outside 1.6-2.9 V,
-where the preamp is off or its tail out of saturation and a phase margin means nothing,
-or when a run or a vector is missing.
-"""
 import math
 import os
 import sys
@@ -21,6 +6,7 @@ import numpy as np
 
 from meas import loop, oplog, raw
 
+# outside it the preamp is off or its tail out of saturation: no phase margin means anything
 X_CM_SANE = (1.6, 2.9)
 
 

@@ -1,9 +1,3 @@
-"""Post of the ron_sweep bench: S_IN's R_on over VCM +- 0.5 V (a make target, no row).
-
-R_on(V) = (V(INP) - V(P))/10 uA on each side; prints ron_max_ohm and ron_min_ohm over
-1.15-2.15 V (worst of the two sides), ron_vcm_ohm at 1.65 V and ron_flat_pct =
-(max - min)/mean. Exits non-zero on a non-positive R_on (a sign or wiring error).
-"""
 import os
 import sys
 

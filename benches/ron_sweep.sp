@@ -1,11 +1,4 @@
-* ron_sweep: S_IN's on-resistance over the input range (make target; no row)
-*
-* Figures (printed by benches/ron_sweep.py): ron_max_ohm, ron_min_ohm over
-* VCM +- 0.5 V (1.15-2.15 V, the 2 Vppd full scale), ron_vcm_ohm at VCM = 1.65 V, and
-* ron_flat_pct = (max - min)/mean. S_IN is measured in place, in the core, in track:
-* INP is swept, a 10 uA DC current is drawn out of P (the core's bottom-plate node)
-* through S_IN, R_on = (V(INP) - V(P))/10 uA, P side and N side both.
-* The core's tail is biased by saplow_bias fed 20 uA (PD low), as in use.
+* ron_sweep: S_IN on-resistance over VCM +- 0.5 V
 .include ../ip/core.spice
 .include ../ip/bias.spice
 
@@ -28,7 +21,7 @@ Xdut vdd 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 p
 + saplow_core
 Rop outp 0 1G
 Ron outn 0 1G
-* 10 uA out of each P node through S_IN.
+* 10 uA out of each P
 Ipp xdut.pp 0 10u
 Ipn xdut.pn 0 10u
 

@@ -1,11 +1,3 @@
-"""Post of the settle bench: t_settle_ns, with the slew and the final time constant.
-
-t_settle = settling_time(Vout_d, from ph2's rise, final = Vout_d at the end of the long
-hold, band 1 mV). Also printed: the slew rate (largest |dVout_d/dt|, V/ns, over 0.1 ns
-steps), the final tau (slope of ln|Vout_d - final| where the error lies between 20 mV
-and 2 mV), the output common mode at the normal read time (ph2 rise + 11.5 ns), and
-X's common mode there.
-"""
 import os
 import sys
 

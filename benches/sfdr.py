@@ -1,13 +1,3 @@
-"""Post of the sfdr bench: sfdr_db, with HD2, HD3 and the worst spur's order.
-
-The held differential output of each of the 64 samples is read at the end of its hold
-(holds.read_time: 0.1 ns before ph2 or ph2b starts its end-of-hold edge), and the record goes to meas.spectrum.sfdr with 15 cycles.
-Also prints the signal amplitude and the aperture delay: the shift d for which the held
-samples best match the differential input at the pins at (ph1e's fall - d), with the rms
-of what is left. The track loop's residual on X (V_X ~ j*w*Cs/G_M,eff * V_in) is in
-quadrature with the input, so the held value lags the edge by about (1+Cp/Cs)*Cs/G_M,eff:
-a delay, not an error, as long as it does not depend on the signal.
-"""
 import os
 import sys
 

@@ -1,25 +1,3 @@
-"""Post of the total_noise bench: vn_in_uv, the total_noise row's figure (an estimate).
-
-    vn_in^2 = vn_track^2 + vn_hold^2,   rms differential, input-referred, in uV
-
-vn_track: the sampled track-phase charge over Cs_mim (track_noise's figure, its code
-    imported from benches/track_noise.py): integral over 10 kHz..100 GHz of
-    S_q(f) * (1 pF/Cs_mim)^2, Cs_mim = 4 cap_cmim units measured at the corner.
-vn_hold: integral over 10 kHz..100 GHz of the hold-phase .noise density at
-    v(outp,outn) (1 pF loads), divided by G^2. G is the track-and-hold's gain from the
-    island charge to the held output against the ideal 1/Cs_mim, measured in the hold
-    configuration at 1 MHz: G = |v(outp)-v(outn)| * w * Cs_mim / 2 uA (the deck drives
-    1 uA into XP and out of XN). G ~ 1 (flip-around, A0*beta ~ 3e4); printed as gain.
-
-Each block's share of vn_in^2 (share_*) is the sum of its devices' contributions in
-both runs (ngspice's per-device integrated noise), each run scaled as it enters vn_in^2;
-share_track and share_hold split it by phase, share_flicker is the 1/f part.
-
-Exits non-zero with a one-line reason when X's hold common mode is more than 50 mV off
-its track value, when a run's sources do not add up to its total within 2% (or ngspice's
-total and the integrated density differ by 5%), when G is outside 0.9..1.1, or when a
-file or vector is missing.
-"""
 import math
 import os
 import sys
@@ -31,6 +9,7 @@ from track_noise import (NoiseError, checked_sources, common_mode, cs_at_corner,
                          flicker_power, group_powers, sampled_density)
 
 X_CM_TOL = 0.050     # V, X's hold common mode against its track value
+# flip-around, A0*beta ~3e4: G ~1
 GAIN_RANGE = (0.9, 1.1)
 I_X = 1e-6           # A, the deck's AC current into XP (and out of XN)
 

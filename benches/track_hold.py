@@ -1,12 +1,3 @@
-"""Post of the track_hold bench: err_mv, the function rows' figure.
-
-err_mv = max over the 8 levels of |Vout_d(end of hold) - Vin_d(ph1e falls)| in mV, with
-Vout_d = v(outp) - v(outn) read at the end of the hold (holds.read_time: 0.1 ns before
-ph2 or ph2b starts its end-of-hold edge) and Vin_d = v(inp) - v(inn) at the pins
-when ph1e falls through 50% of VDD.
-Also prints the offset and gain error of a straight-line fit and X's common mode at
-the read times (it is defined by charge in hold: a drift shows a leak or a kick).
-"""
 import os
 import sys
 

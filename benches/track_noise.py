@@ -1,23 +1,3 @@
-"""Post of the track_noise bench: noise_ratio, the noise rows' figure (an estimate).
-
-noise_ratio = v_n^2 / (2kT/Cs) with
-    v_n^2 = integral over 10 kHz..100 GHz of S_q(f) * (1 pF/Cs_mim)^2
-where S_q is the .noise density of v(q) = dQ_diff/1pF, the differential charge that
-reached the X islands through S_FB (see the deck's header), Cs_mim = 4 cap_cmim units
-measured at the corner, T = $SIGNOFF_TEMP, and Cs = Cs_mim + the estimated bottom-plate
-load (20 fF of cparasitic, also measured at the corner).
-
-Also printed: noise_ratio_conv (S_BY closed: plain auto-zero sampling), noise_ratio_node
-(the architecture's node formula v(P) - (1+Cp/Cs) v(X), and its part below 1 GHz),
-the share above 1 MHz, each source's share (from ngspice's integrated per-device
-contributions), Cs, Cp and X's common mode. Exits non-zero with a reason when X's hold
-common mode is off its track value by more than 50 mV, when the technique does not beat
-the conventional mode, or when the per-device contributions do not add up to the total.
-
-The functions under 'Shared with total_noise.py' are imported by benches/total_noise.py
-(the total_noise row's post), which sums this track-phase figure with the hold-phase
-noise; they raise NoiseError, which each post turns into its own one-line reason.
-"""
 import math
 import os
 import re
@@ -156,6 +136,7 @@ def main():
     hold = raw.find(os.path.join(folder, "track_noise_hold.raw"), "ac")
     w = 2 * math.pi * hold.scale[0]
     cs_mim, c_bp = cs_at_corner(hold)
+    # the estimated bottom-plate load makes the ratio ~2% pessimistic
     cs = cs_mim + c_bp
     vxd = hold["v(xp)"][0] - hold["v(xn)"][0]
     vpd = hold["v(xdut.pp)"][0] - hold["v(xdut.pn)"][0]

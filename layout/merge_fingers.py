@@ -1,23 +1,4 @@
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
-
-usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [KEPT_GATE ...]
-
-Magic writes each gate finger of the drawn core as a device of its own (278 MOS
-instances where the schematic has 22), and the whole-circuit transients spend most of
-their time in the MOS models. Fingers with the same gate, bulk, model and length whose
-source and drain join the same two nets are one device: they become one instance with
-ng = the number of fingers, w = their summed width, and ad, as, pd, ps summed (the kit's
-model takes the areas as given, as totals, when they are given). Source and drain are
-taken in the orientation that most of the fingers have. Capacitors, resistors and every
-other line pass through unchanged, so the netlist keeps all of the extraction's
-capacitance. A device line that can't be read stops the script: nothing is guessed.
-
-Fingers whose gate is one of the KEPT_GATE nets stay as drawn. The kit's model does
-not treat ng fingers as ng single-finger devices in parallel: for the preamp's pair
-(160u, 16 fingers) the multi-finger device has ~12% less gate capacitance and several
-times the gate resistance of its fingers in parallel (AC at 1 GHz, tt), which moved
-the noise ratio from 0.503 to 0.552 at tt. Its fingers stay single.
-"""
+"""usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [KEPT_GATE ...]"""
 import collections
 import re
 import sys
@@ -44,6 +25,9 @@ def parameters(text):
     return found
 
 
+# KEPT_GATE fingers stay single: for the pair, the kit's multi-finger model has ~12%
+# less gate capacitance and several times the gate resistance of its fingers in
+# parallel, which moved the noise ratio from 0.503 to 0.552 at tt
 def merge(lines, kept=()):
     """The netlist's lines with parallel fingers merged: (lines, fingers in, devices out).
 

@@ -199,15 +199,10 @@ def draw_pair(layout):
 
     width, height = 46.1, 29.0
 
-    # --- Input pair: common-centroid cross-coupled quad ---------------------
-    # Each side is two halves of w=80u ng=8 on the diagonals (A B over B A), so
-    # that a linear gradient in either direction cancels in the pair's offset:
-    # top row XM1P|XM1N, bottom row XM1N|XM1P, one ng=16 PCell a row.  The
-    # part is mirror-symmetric about x = 9.79 with XP<->XN and YP<->YN, so the
-    # two sides see the same wiring; drains sit on the odd (inner) strips,
-    # TAIL on the even ones, and TAIL is fed on the axis.  No dummy gates:
-    # each side owns one row-end finger in each row, so end effects cancel
-    # between the sides.
+    # ---- INPUT PAIR: CROSS-COUPLED QUAD ----
+    # A B over B A, one ng=16 PCell a row, mirror-symmetric about x = 9.79; drains on
+    # the inner strips, TAIL fed on the axis; no dummy gates: each side owns one
+    # row-end finger in each row, so end effects cancel between the sides
     qx = 3.0
     drains = range(1, 16, 2)
     bottom = Row(d, qx, 1.5, 160, 0.45, 16, narrow=drains)
@@ -299,9 +294,8 @@ def draw_pair(layout):
     d.cut(VIA2, centre[0], tracks["top"][0][0], centre[1], tracks["top"][0][1])
     d.cut(VIA2, centre[0], feed_bar[0], centre[1], feed_bar[1])
 
-    # --- Tail: 4 rows of XMTC (ng=10, l=0.5u) abutted to XMT (ng=10, l=1u) ---
-    # The two share the TAILM strip where they meet; the cascode sits next to
-    # the pair so TAIL stays short, XMT next to the VSS/VBN edge.
+    # ---- TAIL ----
+    # cascode next to the pair, so TAIL stays short
     tx = 21.5
     tail_line = (19.8, 21.0)
     tailm_line = (29.85, 31.05)
@@ -372,14 +366,10 @@ RES_TAP_Y = (11.6, 12.2)  # ptap Activ
 RES_CELL_WIDTH = 69.7
 RES_CELL_HEIGHT = 12.23
 
-# Row of 24 columns, all bodies vertical at one pitch, bottom heads aligned.
-# R_L group, columns 0-5: dummy, P N N P, dummy (common centroid of the two sides).
-# R_FB group, columns 6-23: dummy, P N N P P N N P P N N P P N N P, dummy.
-# Each side's chain snakes head to head: adjacent pairs by a Metal1 bridge,
-# pairs that straddle the other side by a Metal2 strap over its heads.
-# Why: R_FB/R_L sets the noise ratio and the loop's speed, so both resistors share
-# width and orientation (the ratio tracks), the sides interleave (a gradient hits
-# both alike) and the dummies give every segment the same neighbours.
+# ---- R_L, R_FB ROW ----
+# 24 columns: R_L dummy P N N P dummy, R_FB dummy (P N N P) x 4 dummy
+# the ratio sets the noise: same width and orientation, sides interleaved, dummies
+# give every segment the same neighbours
 RES_LOAD = {1: ("RLP1", "VDD", "RLP"), 2: ("RLN1", "VDD", "RLN"),
             3: ("RLN2", "YN", "RLN"), 4: ("RLP2", "YP", "RLP")}
 RES_FEEDBACK_ORDER = "PNNPPNNPPNNPPNNP"
@@ -524,15 +514,7 @@ CAP_STUB = 4.0
 def draw_caps(layout):
     """Cs of both sides, 4 + 4 cap_cmim units inside a ring of 16 dummies.
 
-    Units (columns 1-2, rows 1-4), A = P side, B = N side:
-        row 4   A B
-        row 3   B A
-        row 2   B A
-        row 1   A B
-    Common centroid in both directions, so that a linear gradient of the MIM's
-    capacitance moves both sides alike; the array is mirror-symmetric with A and B
-    swapped, so every A unit sees the same neighbours as its B counterpart, and the
-    dummy ring gives the outer units the same surroundings as the inner ones.
+    Common centroid (A = P side, B = N side), rows 4 to 1: A B, B A, B A, A B.
     """
     cell = layout.create_cell("saplow_cs")
     pen = Pen(layout, cell)
@@ -824,21 +806,9 @@ def draw_tg(layout, name, wn, wp, ngn, ngp):
     return cell, pins
 
 
-# ----------------------------------------------------------------- saplow_core
-#
-# Floorplan, bottom up: phase bus and the bottom-edge pins; S_IN, S_FL, S_OR in one
-# abutted band (A/B collectors of neighbours on the same net touch); VDD and VSS rails;
-# the Cs array; S_YS, S_BY_N, S_FB_N left and S_FB_P, S_BY_P right, each row fed by
-# its own phase tracks from the side; the pair; the Y band; R_L and R_FB on top.
-# VDD and VSS trunks on both side edges, phase risers just inside them.
-#
-# X is the sensitive node: each side is one TopMetal1 line from its Cs top plates up
-# to the pair's gate pin, with one branch to S_FB and on to the side edge (the port
-# for the OTA). The N side is the mirror image of the P side about the axis of the Cs
-# array and of the pair's quad, so the two X nets are equal in length (the one
-# difference: S_YS lies under the XN stub only). No phase track or riser crosses X or
-# runs beside it: they end below the small switches, and the X stubs cross only
-# those switches' bodies.
+# ---- SAPLOW_CORE ----
+# X: one TopMetal1 line a side, mirrored about the axis, equal lengths (S_YS lies under
+# the XN stub only); no phase track or riser crosses X or runs beside it
 
 AXIS = 68.0             # common axis of the Cs array and the pair's quad
 CELL_WIDTH = 2 * AXIS

@@ -1,1 +1,0 @@
-"""Measurement code of the Saplow benches (product code, tested in tests/)."""

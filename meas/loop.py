@@ -1,40 +1,3 @@
-"""Loop stability: phase margin of a return ratio, and Tian's two-injection probe.
-
-Return ratio T (Bode): break the loop, drive its input with 1, and T = -(what returns).
-For negative feedback T(0) = +A0, phase ~0 deg at low frequency, and
-
-    |T(f_u)| = 1,        PM = 180 deg + arg T(f_u)   (arg unwrapped from ~0 at f[0])
-
-Tian's probe (Tian, Visvanathan, Hantgan, Kundert, "Striving for small-signal
-stability", IEEE Circuits & Devices 2001; Middlebrook's general result). Cut the loop's
-wire once; A is the side that drives (a stage's output), B the side that is driven
-(the next stage's input). Put into the cut
-
-    Vtian  B  A  DC 0  AC {vac}      * V(B) - V(A) = vac; i(Vtian) flows B -> A inside it
-    Itian  0  A  DC 0  AC {iac}      * drives iac into node A
-
-and run .ac twice (both with the same operating point; the probe is DC-transparent):
-
-    run V (voltage injection): vac = 1, iac = 0  -> record v_a  = V(A)
-    run I (current injection): vac = 0, iac = 1  -> record i_pr = i(Vtian)
-
-With the rest of the circuit a linear 2x2 admittance Y seen at (A, B) and ground,
-i_into_network = Y [V(A), V(B)]^T:
-
-    T_v = -V(A)/V(B) (run V),  T_i = i_A/i_B (run I, currents into the network)
-    T   = (T_v T_i - 1) / (T_v + T_i + 2)  =  (Y12 - Y21) / (Y11 + Y22 + 2 Y21)
-
-which in the two recorded quantities is
-
-    T = (i_pr - v_a) / (1 + v_a - i_pr).
-
-Fully differential loops: place a probe in each half (VtianP/ItianP at AP, BP and
-VtianN/ItianN at AN, BN). For the differential loop drive them in anti-phase
-(VtianN AC -vac, ItianN AC -iac); for the common-mode loop in phase (VtianN AC vac,
-ItianN AC iac). Then combine the halves with tian_pair(mode='dm' or 'cm'), which uses
-v_a = (v_ap -+ v_an)/2 and i_pr = (i_p -+ i_n)/2 (the half-circuit quantities; exact for
-a symmetric circuit, the average of the halves otherwise).
-"""
 from __future__ import annotations
 
 import numpy as np
@@ -90,13 +53,15 @@ def phase_margin(f, T):
     return best
 
 
+# Tian, Visvanathan, Hantgan, Kundert, "Striving for small-signal stability",
+# IEEE Circuits & Devices 2001
 def tian(v_a, i_pr):
     """T = (i_pr - v_a) / (1 + v_a - i_pr): Tian's return ratio from the probe's two runs.
 
     v_a:  V(A) in the voltage-injection run (Vtian AC 1, Itian AC 0), complex
     i_pr: i(Vtian) in the current-injection run (Vtian AC 0, Itian AC 1), complex
-    Both at unit injection, on one frequency grid (see the module docstring for the
-    probe's netlist and the orientation of A, B and the sources).
+    Both at unit injection, on one frequency grid; A is the driving side of the cut, and
+    the probe is Vtian B A (AC vac), Itian 0 A (AC iac).
     """
     v_a = np.asarray(v_a)
     i_pr = np.asarray(i_pr)

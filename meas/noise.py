@@ -1,14 +1,3 @@
-"""Noise integration.
-
-    v_n^2 = integral_{fmin}^{fmax} S(f) df        (S one-sided, V^2/Hz)
-
-by the trapezoid rule over the points given (ngspice's log-spaced .noise grid; with
-20 points a decade the trapezoid overestimates a first-order roll-off by < 0.5%).
-
-    v_n^2(kT/C) = k_B * T / C,   T = temp_c + 273.15 K
-
-ngspice's 'onoise_spectrum' is a density in V/sqrt(Hz): pass its square.
-"""
 from __future__ import annotations
 
 import numpy as np
@@ -19,6 +8,7 @@ T0 = 273.15         # K at 0 C
 __all__ = ["integrate", "ktc", "K_B", "T0"]
 
 
+# trapezoid: at 20 points a decade it overestimates a first-order roll-off by < 0.5%
 def integrate(f, psd, fmin=None, fmax=None):
     """V^2 = trapz(psd, f) over fmin <= f <= fmax (V^2/Hz in, V^2 out).
 

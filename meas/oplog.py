@@ -1,10 +1,3 @@
-"""ngspice's log, read for operating points that did not converge on their own.
-
-When Newton, gmin stepping and source stepping all fail, ngspice takes the operating
-point from a transient run ("Transient op started") and goes on without an error. A
-figure read from such a point (a small-signal or noise analysis around it) can't be
-trusted, so a bench that prints one checks its log here first.
-"""
 from __future__ import annotations
 
 import os
@@ -12,6 +5,8 @@ import sys
 
 __all__ = ["OpLogError", "fallbacks", "require_converged", "check_bench"]
 
+# when Newton, gmin and source stepping fail, ngspice takes the operating point from
+# a transient run and goes on without an error: nothing read around it can be trusted
 FALLBACK = "Transient op started"
 ANALYSIS = "Doing analysis at TEMP"
 

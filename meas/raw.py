@@ -1,34 +1,3 @@
-"""Reader for ngspice raw files (binary and ascii, real and complex, several plots a file).
-
-A raw file is a sequence of plots. Each plot is a text header
-
-    Title: <deck title>
-    Date: ...
-    Plotname: AC Analysis            <- the analysis: 'Noise Spectral Density Curves',
-    Flags: complex                      'Integrated Noise', 'Transient Analysis', ...
-    No. Variables: 3
-    No. Points: 61
-    Variables:
-    	0	frequency	frequency grid=3
-    	1	v(out)	voltage
-    	2	v(in)	voltage
-    Binary:                          <- or 'Values:' for an ascii file
-
-followed by the data, point by point:
-
-    binary, real     npoints x nvars little-endian float64
-    binary, complex  npoints x nvars x (re, im) float64 (the scale too)
-    ascii            '<index> <v0>' then one '<v_k>' per variable; complex as 're,im'
-
-`write NAME.raw ...` in a deck's .control writes one plot; `set appendwrite` or
-`ngspice -r` put several plots into one file. Vector names are kept in lower case.
-
-Note for noise: ngspice's 'onoise_spectrum' is a density in V/sqrt(Hz); square it
-before `meas.noise.integrate`, which takes V^2/Hz.
-
-Every fault raises RawError naming the file and the fault: a missing, empty, truncated
-or garbled file, a plot that isn't there, an absent vector.
-"""
 from __future__ import annotations
 
 import os

@@ -1,12 +1,3 @@
-"""Settling time.
-
-    t_s = t_in - t0,   t_in = the last instant at which |v(t) - final| rises to band
-                       and after which |v - final| <= band to the end of the record
-
-v is linear between samples, so t_in is interpolated on the band edge crossed last.
-If v is within the band from t0 on, t_s = 0. A record that ends outside the band
-never settled: that raises.
-"""
 from __future__ import annotations
 
 import numpy as np

@@ -1,20 +1,3 @@
-"""Coherent FFT of a sampled tone: SFDR, HD2, HD3.
-
-N samples hold exactly `cycles` periods of the tone (coherent sampling, rectangular
-window, gcd(cycles, N) = 1 so each harmonic lands on its own bin), e.g. N = 64, 15.
-
-    X_k = sum_n x_n exp(-j 2 pi k n / N),   A_k = 2 |X_k| / N  (0 < k < N/2),
-                                            A_{N/2} = |X_{N/2}| / N
-    P_k = A_k^2 / 2                          (power of the tone in bin k)
-
-    signal bin  s = cycles
-    SFDR        = 10 log10( P_s / max_{k != 0, s} P_k )   (every bin but DC)
-    HD_m  [dBc] = 10 log10( P_{b(m)} / P_s ),   b(m) = fold(m * s mod N)
-    fold(b)     = b if b <= N/2 else N - b      (aliasing into the first Nyquist zone)
-
-The worst spur's order is the smallest m in 2..max_order with b(m) = worst bin;
-0 when no harmonic up to max_order lands there.
-"""
 from __future__ import annotations
 
 import math
@@ -44,8 +27,9 @@ def bin_powers(samples):
 def sfdr(samples, cycles, max_order=9):
     """SFDR and harmonic distortion of N coherent samples holding `cycles` periods.
 
-    Returns dict(sfdr_db, hd2_dbc, hd3_dbc, worst_bin, worst_order) as defined in the
-    module docstring. Rejects non-coherent set-ups: cycles must be an integer with
+    Returns dict(sfdr_db, hd2_dbc, hd3_dbc, worst_bin, worst_order); harmonics fold into
+    the first Nyquist zone, and worst_order is 0 when no harmonic lands on the worst
+    bin. Rejects non-coherent set-ups: cycles must be an integer with
     0 < cycles < N/2 and gcd(cycles, N) = 1 (a cycles of N - s, the tone's mirror, is
     refused, not folded).
     """

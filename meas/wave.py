@@ -1,14 +1,3 @@
-"""Times and values on transient waveforms.
-
-    crossings(t, v, level, edge)   the instants t_c where v(t_c) = level, with v linear
-                                   between samples; edge 'rise' keeps those where v goes
-                                   from below to above, 'fall' the others, 'both' all
-    value_at(t, v, when)           v at the instants when, linear between samples
-    period_means(t, v, t0, period) the mean of v over each whole period from t0 on
-
-Every function raises WaveError where the waveform cannot give what was asked
-(an instant outside the record, no crossing), never a made-up value.
-"""
 from __future__ import annotations
 
 import numpy as np

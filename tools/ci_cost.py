@@ -1,22 +1,11 @@
-"""Simulator time by bench, from the run folders that signoff left under build/signoff/.
-
-usage: python3 tools/ci_cost.py [BUILD_SIGNOFF_DIR [CPU_SECONDS]]
-
-Each run folder holds run.log.cmd, written when ngspice starts, and run.log, which
-ngspice writes until it ends; the time between them is the run's wall time. ngspice
-runs on one thread (set num_threads=1), so with no more runs than cores at once this is
-its CPU time too; with more (both configurations at once) it is longer. Given the CPU
-seconds that the whole run used (user + sys, as `times` reports them), the table also
-shares them out over the benches in proportion to their wall time: an estimate, which
-also charges to the benches what was spent outside ngspice. Runs of planted faults
-(folders under a fault's copy) are counted apart. Prints a Markdown table by
-configuration and bench, and the total.
-"""
+"""usage: python3 tools/ci_cost.py [BUILD_SIGNOFF_DIR [CPU_SECONDS]]"""
 import collections
 import pathlib
 import sys
 
 
+# wall time is CPU time only with no more ngspice runs than cores at once; the CPU
+# seconds given are shared out by wall time, an estimate
 def runs(top):
     """(configuration, bench, seconds) of every finished ngspice run below top."""
     for cmd in sorted(top.rglob("run.log.cmd")):

@@ -1,13 +1,4 @@
-"""The output offset under mismatch, seed by seed, from the offset bench's run folders.
-
-usage: python3 tools/offset_table.py RUNS_DIR
-
-RUNS_DIR is build/signoff/saplow.sim.offset/spec/offset after `make mismatch-offset`
-(one folder a corner and seed, CORNER_sample_N). Prints a Markdown table a corner:
-offset_mv and x_track_mv of each seed, then their mean and sample standard deviation
-over the seeds that ran. A seed whose run printed no offset is listed as failed, with
-the first error line of its simulator log.
-"""
+"""usage: python3 tools/offset_table.py RUNS_DIR"""
 import collections
 import pathlib
 import re

@@ -1,8 +1,4 @@
-"""Plot of a whole-circuit run at typical: inputs, phases and held outputs (make sim).
-
-usage: python3 tools/plot_sim.py TRACK_HOLD_RAW PNG
-Reads the track_hold bench's raw file (schematic, typical corner) and writes a small PNG.
-"""
+"""usage: python3 tools/plot_sim.py TRACK_HOLD_RAW PNG"""
 import sys
 
 import matplotlib

@@ -12,6 +12,21 @@ flip-around OTA.
 
 Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no trim.
 
+## Blocks and ports
+
+| Block | Subcircuit | File | Ports |
+|---|---|---|---|
+| Transmission gate | `saplow_tg` | `ip/tg.spice` | A, B: switched terminals (A on the inner strips, for the sensitive node); G: NMOS gate, closed when high; GB: PMOS gate, its complement; VDD, VSS: n-well and NMOS bulk |
+| S_FB switch | `saplow_sw_fb` | `ip/core.spice` | as `saplow_tg` (A on X) |
+| GM preamp | `saplow_preamp` | `ip/preamp.spice` | VDD, VSS: supply; XP, XN: pair gates (the summing nodes X); YP, YN: pair drains; WP, WN: far ends of R_FB; VBN, VBNC: tail bias and cascode bias; TAIL, TAILM: tail nodes, brought out for the benches |
+| Sampling core | `saplow_core` | `ip/core.spice` | VDD, VSS: supply; INP, INN: input from the source; OUTP, OUTN: OTA outputs (S_FL, S_OR); XP, XN: summing nodes, to the OTA's inputs; VBN, VBNC: preamp tail bias; PH1/PH1B: track (S_IN); PH1E/PH1EB: S_FB, the sampling edge; PH1R/PH1RB: S_BY; PH2/PH2B: hold (S_FL, S_YS; S_OR on PH2B) |
+| Hold OTA | `saplow_ota` | `ip/ota.spice` | VDD, VSS: supply; INP, INN: inputs at X's common mode (1.9-2.75 V); OUTP, OUTN: outputs, OUTP-OUTN = +A*(INP-INN); VCM: output common-mode reference (gate load only); RST, RSTB: first-stage reset, high outside ph2, and its complement; VBN, VBP, VBPC: bias lines |
+| Hold OTA body | `saplow_ota_amp` | `ip/ota.spice` | as `saplow_ota`, plus SENP, SENN: the CMFB's sense gates (tied to OUTP, OUTN in `saplow_ota`) |
+| Bias bank | `saplow_bias` | `ip/bias.spice` | VDD, VSS: supply; IBIAS: 20 uA into the pin; PD: power down, DVDD level, high = every current off; VBN, VBNC: NMOS unit bias and cascode bias (4u/1u under 4u/0.5u, 25 uA); VBP, VBPC: PMOS unit bias and cascode bias (16u/1u under 16u/0.5u, 25 uA) |
+| Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.3-0.5 ns earlier; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns |
+| Analog top, one supply a block | `saplow_th_rails` | `ip/th.spice` | VDDCORE, VDDOTA, VDDBIAS, VDDCLK: each block's supply; the rest as `saplow_th` |
+| Analog top | `saplow_th` | `ip/th.spice` | as in the table of `saplow_th`'s ports below |
+
 ## Block diagram
 
     INP/INN --50R(source)-- S_IN(ph1) --P==Cs==X-----+--- preamp (NMOS pair, R_L, R_FB) ---+
