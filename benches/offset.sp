@@ -4,6 +4,7 @@
 Vinp sigp vcm0 0
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
+Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)

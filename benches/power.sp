@@ -5,9 +5,13 @@
 Vinp sigp vcm0 SIN(0 0.5 9.375meg 0 0 0)
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
+Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd)
+* reltol 1e-3: p_mw 9.6864 against 9.6761 mW at 1e-4 (tt, the row's corner), in about
+* half the CPU time (2.2 against ~4.2 min)
+.option reltol=1e-3
 .tran 10p 300n 0 50p
 .control
 run

@@ -5,6 +5,7 @@ Vinp sigp vcm0 PWL(0 -0.5 68n -0.5 68.1n 0.5)
 Einn sign vcm0 sigp vcm0 -1
 * TRK falls after the sample: the hold lasts to the end, the final value
 Vtrk trks 0 PWL(0 {dvdd} 87.7n {dvdd} 87.8n 0)
+Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e) v(xth.xp) v(xth.xn)

@@ -4,6 +4,7 @@
 Vinp sigp vcm0 SIN(0 0.5 9.375meg 0 0 0)
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
+Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)

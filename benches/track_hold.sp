@@ -8,6 +8,7 @@ Vinp sigp vcm0 PWL(0 0 118n 0 118.1n -0.450000 143n -0.450000 143.1n -0.321429 1
 + 293.1n 0.450000)
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
+Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
