@@ -102,3 +102,18 @@ datasheet-plots: $(DEPS)
 
 clean:
 	rm -rf build
+
+# ---- DATASHEET ----
+.PHONY: datasheet pd-power
+
+# results table from the sign-off runs of make test
+datasheet: $(DEPS)
+	$(PYTHON) tools/datasheet_table.py build/signoff --datasheet doc/datasheet.md
+
+# power-down supply current, CLK running and stopped
+pd-power: $(DEPS) tools
+	( echo "pd_power: supply power with PD high, CLK running and CLK stopped, schematic"; \
+	  echo "command: $(SIGNOFF) sim $(CONFIG) pd_power --corner $(CORNERS)"; \
+	  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  $(SIGNOFF) sim $(CONFIG) pd_power --corner $(CORNERS) ) \
+	  $(call RECORD,doc/records/pd_power.txt)

@@ -1,0 +1,1 @@
+include = "signoff/saplow_core.limits.toml"
