@@ -117,3 +117,23 @@ pd-power: $(DEPS) tools
 	  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  $(SIGNOFF) sim $(CONFIG) pd_power --corner $(CORNERS) ) \
 	  $(call RECORD,doc/records/pd_power.txt)
+
+# ---- CONTROL LOGIC CASES ----
+.PHONY: ctrl-cases
+# Each test case in tests/cases/ctrl_*.patch on a copy of the project: the logic bench
+# and the whole circuit with saplow_ctrl at tt. A missed row is the expected outcome of
+# a case, so each run's exit status is printed into the record and the target goes on.
+CTRL_CASES := $(wildcard tests/cases/ctrl_*.patch)
+ctrl-cases: $(DEPS) tools
+	@mkdir -p build/cases
+	( for case in $(CTRL_CASES); do \
+	    name=$$(basename $$case .patch); copy=build/cases/$$name; \
+	    ( echo "== $$name: $$(head -n 1 $$case)"; \
+	      rm -rf $$copy && mkdir -p $$copy && \
+	      rsync -a --exclude build --exclude .git ./ $$copy/ && \
+	      ( cd $$copy && patch -p1 -s < $$case ) || exit 1; \
+	      ( cd $$copy && $(SIGNOFF) sim $(CONFIG) logic ); echo "logic bench exit status $$?"; \
+	      ( cd $$copy && $(SIGNOFF) sim $(CONFIG) startup --corner tt ); echo "startup exit status $$?" \
+	    ) > $$copy.log 2>&1 & \
+	  done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	  cat build/cases/*.log; exit $$status ) $(call RECORD,doc/records/ctrl_cases.txt)
