@@ -109,6 +109,7 @@ clean:
 # results table from the sign-off runs of make test
 datasheet: $(DEPS)
 	$(PYTHON) tools/datasheet_table.py build/signoff --datasheet doc/datasheet.md
+	$(PYTHON) tools/datasheet_table.py build/signoff --datasheet README.md
 
 # power-down supply current, CLK running and stopped
 pd-power: $(DEPS) tools
@@ -134,6 +135,6 @@ ctrl-cases: $(DEPS) tools
 	      ( cd $$copy && patch -p1 -s < $$case ) || exit 1; \
 	      ( cd $$copy && $(SIGNOFF) sim $(CONFIG) logic ); echo "logic bench exit status $$?"; \
 	      ( cd $$copy && $(SIGNOFF) sim $(CONFIG) startup --corner tt ); echo "startup exit status $$?" \
-	    ) > $$copy.log 2>&1 & \
-	  done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	    ) > $$copy.log 2>&1 & pids="$$pids $$!"; \
+	  done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	  cat build/cases/*.log; exit $$status ) $(call RECORD,doc/records/ctrl_cases.txt)

@@ -65,61 +65,19 @@ At the sampling edge ph1e opens S_FB first, then ph1 opens S_IN: bottom-plate sa
 
 ## Results
 
-Figures from CI's sign-off runs on a clean clone (2026-12-21): `signoff run
-signoff/saplow_core.toml` (kind analog: the drawn core, DRC, LVS, extraction, and the
-noise ratio and SFDR with the extracted core inside the analog top, the other blocks as
-schematics) ended SIGNOFF PASS, and `signoff run signoff/saplow.toml` (kind models: every
-block as hand-written transistors with the estimated wire loads) ended SIGNOFF OPEN, with
-only the model's and the control logic's rows open (signoff/pending). The last column
-says which netlist of the core each row simulated. Worst value over the corners tt
-(3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C),
-and over 10 fixed mismatch seeds where a row has samples. Noise figures are estimates
-from .noise (ngspice has no periodic noise analysis).
+Figures from CI's sign-off runs on a clean clone: `signoff run signoff/saplow_core.toml`
+(kind analog: the drawn core, DRC, LVS, extraction, and the noise ratio and SFDR with
+the extracted core inside the analog top, the other blocks as schematics) and
+`signoff run signoff/saplow.toml` (kind models: every block as hand-written transistors
+with the estimated wire loads, the real-number model, and the control logic's benches
+and flow). Min, typ (tt) and max are over the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), and over 10 fixed mismatch
+seeds where a row has samples. Noise figures are estimates from .noise (ngspice has no
+periodic noise analysis). The table is written by `make datasheet` from CI's run
+folders, the same table as the datasheet's.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core simulated as |
-|---|---|---|---|---|---|---|---|---|
-| Sampled track-phase noise power over 2kT/Cs at the same temperature, extracted core (estimate from .noise) | at most 0.7 | 0.522 |  | ff_cold | 0.4734 | 0.522 | met | extracted core |
-| Stretch: noise ratio, extracted core | at most 0.55 | 0.522 |  | ff_cold | 0.4734 | 0.522 | met (stretch) | extracted core |
-| SFDR, 2 Vppd at 9.375 MHz, 40 MS/s, 64-point coherent record, extracted core in the whole circuit | at least 60 | 63.603 | dB | ss_cold | 63.603 | 70.142 | met | extracted core |
-| Stretch: SFDR, extracted core | at least 70 | 63.603 | dB | ss_cold | 63.603 | 70.142 | missed (stretch) | extracted core |
-| Sampled track-phase noise power over 2kT/Cs at the same temperature, schematic (estimate from .noise; the extracted core is judged by saplow_core) | at most 0.7 | 0.5396 |  | ff_cold | 0.4965 | 0.5396 | met | schematic |
-| Stretch: noise ratio | at most 0.55 | 0.5396 |  | ff_cold | 0.4965 | 0.5396 | met (stretch) | schematic |
-| Input-referred noise estimate at 85 C: track-phase sampled plus hold-phase, rms differential | at most 200 | 188.57 | uV | ff_cold temp=85 | 181.39 | 188.57 | met | schematic |
-| Full-scale step settles to 0.1% after the hold edge | at most 10 | 8.4723 | ns | ss_cold | 6.664 | 8.4723 | met | schematic |
-| Hold OTA open-loop DC gain, differential | at least 70 | 79.8 | dB | ss_hot | 79.8 | 86.9 | met | schematic |
-| Hold OTA DC gain under mismatch | at least 70 | 79.05 | dB | ss_hot sample 6 | 79.05 | 87.21 | met | schematic |
-| Phase margin of the track-phase preamp loop with R_FB | at least 55 | 90.85 | deg | ss_cold | 90.85 | 92.13 | met | schematic |
-| Preamp loop phase margin under mismatch | at least 55 | 90.76 | deg | ss_cold sample 5 | 90.76 | 92.44 | met | schematic |
-| Phase margin of the hold loop (OTA with flipped-around Cs, 1 pF load) | at least 55 | 63.52 | deg | ff_cold | 63.52 | 72.69 | met | schematic |
-| Hold loop phase margin under mismatch | at least 55 | 60.34 | deg | ff_cold sample 6 | 60.34 | 74.57 | met | schematic |
-| Phase margin of the OTA's common-mode feedback loop in hold | at least 45 | 68 | deg | ff_cold | 68 | 76.29 | met | schematic |
-| Whole circuit: largest error of a held output against the sampled input, typical | at most 2 | 0.2472 | mV | tt | 0.2472 | 0.2472 | met | schematic |
-| Whole circuit: largest error of a held output against the sampled input | at most 5 | 1.4342 | mV | ss_hot | 0.2472 | 1.4342 | met | schematic |
-| From the end of the supply ramp until bias currents and output common mode are within 5% of final | at most 5 | 1.025 | us | ss_cold | 0.75 | 1.025 | met | schematic |
-| Power from both supplies at 40 MS/s, typical | at most 10 | 9.6761 | mW | tt | 9.6761 | 9.6761 | met | schematic |
-| Real-number model's noise ratio against the transistors', same corner | at most 10 |  | % |  |  |  | not measured | schematic |
-| Control logic: failed checks in its self-checking and reset benches | at most 0 |  |  |  |  |  | not measured | schematic |
-| Control logic: worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| Control logic: worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | schematic |
-| Control logic: violations after detailed routing | at most 0 |  |  |  |  |  | not measured | schematic |
-| Held value with TRK and NR_EN changing 50 ps from CLK's edges, whole circuit (same bar as function_tt) | at most 2 | 0.1868 | mV | tt | 0.1868 | 0.1868 | met | schematic |
-| ph1 pulses shorter than 10 ns with TRK and NR_EN changing near CLK's edges, whole circuit | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Clock generator: every phase and complement toggles each period at full swing (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| Clock generator: ph1/ph2 non-overlap gap on the loaded lines | at least 0.3 | 0.5005 | ns | ff_cold | 0.5005 | 0.8809 | met | schematic |
-| Clock generator: ph1e falls before ph1 (S_FB opens first) | at least 0.3 | 0.4329 | ns | ff_cold | 0.4329 | 0.5726 | met | schematic |
-| Clock generator: ph1r (S_BY) width | at least 2.5, at most 4 | 3.8701 | ns | ss_cold | 2.643 | 3.8701 | met | schematic |
-| Clock generator: from ph1r's end to the sampling edge (>= 4 time constants of the noise loop at ss_hot) | at least 6.4 | 7.3169 | ns | ss_hot | 7.3169 | 8.8961 | met | schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: every phase at full swing | at least 1 | 1 |  | ss_cold dvdd=1.08 vdd=3.6 | 1 | 1 | met | schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: non-overlap gap | at least 0.3 | 0.6443 | ns | ss_cold dvdd=1.08 vdd=3.6 | 0.6443 | 0.6443 | met | schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1e lead | at least 0.3 | 0.6066 | ns | ss_cold dvdd=1.08 vdd=3.6 | 0.6066 | 0.6066 | met | schematic |
-| Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1r width | at least 2.5, at most 4 | 3.7348 | ns | ss_cold dvdd=1.08 vdd=3.6 | 3.7348 | 3.7348 | met | schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: every phase at full swing | at least 1 | 1 |  | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 1 | 1 | met | schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: non-overlap gap | at least 0.3 | 0.6929 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 0.6929 | 0.6929 | met | schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1e lead | at least 0.3 | 0.3968 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 0.3968 | 0.3968 | met | schematic |
-| Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1r width | at least 2.5, at most 4 | 2.6968 | ns | ff_cold dvdd=1.32 temp=85 vdd=3.0 | 2.6968 | 2.6968 | met | schematic |
-| Clock generator: runt phases with TRK and NR_EN changing 10 and 50 ps from CLK's edges (review finding L4) | at most 0 | 0 |  | tt | 0 | 0 | met | schematic |
-| Hold OTA DC gain under mismatch, inputs 0.15 V above X's track common mode, ff_cold | at least 70 | 83.27 | dB | ff_cold dvcm=0.15 sample 6 | 83.27 | 84.23 | met | schematic |
-| Hold OTA DC gain under mismatch, inputs 0.15 V below X's track common mode, ss_hot | at least 70 | 79.17 | dB | ss_hot dvcm=-0.15 sample 6 | 79.17 | 80.49 | met | schematic |
+<!-- rows: generated by tools/datasheet_table.py; do not edit -->
+<!-- end rows -->
 
 The technique at work (track_noise, tt): sampled noise 0.503 of 2kT/Cs with the
 noise-reducing loop and 1.164 with NR_EN = 0 (S_BY closed through track: plain auto-zero

@@ -216,3 +216,43 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    with the crowding. Fix: the configurations share the cores (`signoff run -j`: 5 for
    the schematic's, 4 for the extracted core's four SFDR runs). The table by bench is
    in "Saplow CI cost".
+
+## Model, control logic and the logic in the run
+
+1. **The control logic never advanced inside ngspice.** With d_cosim and Icarus
+   (`simulation="ivlng"`) every output of saplow_ctrl stayed at 0 V with no message.
+   Cause: Icarus's default time unit is 1 s, and the co-simulation advances the logic
+   by whole ticks of that unit. Fix: the deck compiles the RTL with
+   `+timescale+1ns/1ps` (benches/ctrl_cosim.f). A first try wrote a `timescale line
+   with printf from ngspice's shell and got an empty file.
+2. **The whole-circuit run with the logic took 17.8 CPU-minutes at tt.** XSPICE lowers
+   trtol to 1 for the whole circuit when any A device is present. Fix: `set xtrtol=7`
+   keeps ngspice's default, as every other bench runs: 8.1 CPU-minutes, the held errors
+   within 0.15 mV and t_ready unchanged (startup, tt).
+3. **Held errors of 10.6 mV in the run with the logic**, following the slope of a
+   1.3 MHz, 0.8 V sine. Cause: the held value lags CLK's fall by ~1.6 ns (the track
+   loop's aperture delay), which the function rows, on DC levels, do not see. Fix: the
+   deck holds +0.5 V while the currents settle, then ramps at -1 V/us, so that a stale
+   sample is 25 mV off and the delay costs ~1.6 mV (1.74 mV at tt).
+4. **Every ph2 pulse counted as a runt at ss_hot and ss_cold.** ph2 is 9.7 ns wide at
+   the slow corners, under the 10 ns that the latch bench uses for ph1. Fix: runts are
+   pulses under 8 ns (ph1, ph1e, ph2) or 2 ns (ph1r, 2.6 ns at ff_cold).
+5. **A launch of NR_EN on CLK's rising edge does not race the clock generator.** The
+   review expected the whole-circuit run to show it (finding R6). The NR_EN latch stays
+   open until PH2 falls, ~2.5 ns after CLK rises at tt, and the edge reaches the pin
+   ~0.5 ns after the rise, so the setting acts in the same track phase and every held
+   output is right (`make ctrl-cases`). Fix: the run also times each TRK, NR_EN and PD
+   edge at the pins against the 8.5 ns after a CLK fall that the flow was given (row
+   ctrl_edges), which fails the variant. The wake count is the slip that only the
+   transistors show: 4 periods, with the logic bench and the model told the same,
+   passes in Icarus and leaves 491 mV on the first valid sample.
+6. **The model dropped a single-shot hold.** Its trk latch and its hold clear were two
+   always blocks on one edge, and Icarus ran the clear first (the logic bench, 408
+   failures). Fix: one block.
+7. **The model's noise ratio came out 6.8% low with the architecture's formula.** The
+   formula has no Cgd, no capacitance at Y and W and no noise of S_FB. Fix: the model
+   solves the nodal equations of one half with those, each from a block run
+   (doc/notes/model.md): 2.4-3.6% high at the four corners.
+8. **The power-down current read negative core and OTA currents** in a 200 ns window,
+   while floating nodes settled with a ~0.2 us time constant. Fix: a 1 us window and a
+   check that the total drifts less than 1% across it (benches/pd_power.py).

@@ -127,8 +127,7 @@ launching edge. Each output drives 10 fF, and the inputs are driven by sg13g2_bu
 
 | Figure | Value | Command |
 |---|---|---|
-| Logic bench failures, RTL and gates, with the model fixed as below | 0 (0 + 0 + 0 + 0) | `signoff sim signoff/saplow.toml logic` on a copy |
-| Logic bench failures with the model as it stands | 408 (204 + 0 + 204 + 0), every one a single-shot hold | `bash tb/run_logic.sh` |
+| Logic bench failures, RTL and gates | 0 (0 + 0 + 0 + 0); 408 before the model's fix in failure 6 | `signoff sim signoff/saplow.toml logic` |
 | Worst setup slack, slow corner | 7.226 ns (trk register to the trk port) | `signoff sim signoff/saplow.toml flow` |
 | Worst hold slack, fast corner | 0.132 ns (register to register) | same |
 | Violations after detailed routing | 0 | same |
@@ -140,8 +139,14 @@ sample_valid rises after 39 periods) gives 32 failures with the model fixed, 16 
 bench run: the sample_valid check, and the held value, which reads 0 V from the model
 that is still asleep. The variant `ctrl_nren_rising` moves nr_en to the rising edge.
 The Icarus benches fail it (92 failures: nr_en moves away from the falling edge and
-differs from the reference 1 ns after it). It is meant for the whole-circuit transistor
-run, where its race with the NR_EN latch can show.
+differs from the reference 1 ns after it). In the whole-circuit run (startup bench,
+`make ctrl-cases`) the race does not form: the clock generator's NR_EN latch stays open
+until PH2 falls, ~2.5 ns after CLK rises at tt, and nr_en reaches the pin ~0.5 ns after
+the rise, so the new setting takes effect in the same track phase as one launched on
+the falling edge and every held output stays right. The run fails the variant on its
+row ctrl_edges instead (NR_EN edges later than 8.5 ns after a CLK fall). A second case,
+`ctrl_wake_short` (WAKE_PERIODS 4, with the bench and the model told the same), passes
+the Icarus benches and fails the whole-circuit run's row ctrl_valid_err.
 
 ## Failures met
 
