@@ -243,7 +243,7 @@ def model_record(folder, vvp, args, name, extra):
     text = open(os.path.join(folder, f"model_{name}.log")).read()
     printed = {m.group(1): float(m.group(2))
                for m in re.finditer(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
-    for key in ("gain", "ratio_nr_equation", "ratio_conv_equation", "tau_hold_ns"):
+    for key in ("gain", "ratio_nr_equation", "ratio_conv_equation", "tau_hold_ns", "aperture_ns"):
         if key not in printed:
             raise BenchError(f"the model's {name} run printed no {key}")
     held = np.loadtxt(os.path.join(folder, out))
@@ -318,6 +318,7 @@ def main():
     print(f"beta = {p['beta']:.4f}")
     print(f"f_u_mhz = {p['f_u'] / 1e6:.2f}")
     print(f"tau_hold_ns = {info['tau_hold_ns']:.4f}")
+    print(f"aperture_ns = {info['aperture_ns']:.4f}")
     print(f"gain_error_ppm = {(1 - gain) * 1e6:.1f}")
     print(f"vn_hold_uv = {p['vn_hold'] * 1e6:.2f}")
     print(f"noise_samples = {len(held)}")

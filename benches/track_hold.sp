@@ -14,9 +14,10 @@ Vnren nrens 0 {dvdd}
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp) v(xth.xn)
 * one sample a level, not two: 2.302 against 2.347 mV at ss_hot, 335 ns of run
 * against 540
-* reltol 3e-4: err_mv 0.2472 against 0.2041 mV at tt and 1.4342 against 1.1625 mV at
-* ss_hot (under a quarter of each margin), ~30% less CPU time
-.option reltol=3e-4
+* reltol 5e-4 (the project's 1e-4 elsewhere): err_mv 0.273 against 0.2041 mV at tt and
+* 1.841 against 1.1625 mV at ss_hot (a fifth of each margin); against 3e-4 (0.2472,
+* 1.4342) it takes ~20% less CPU time (4.95 against 6.3 min for the two corners)
+.option reltol=5e-4
 .tran 10p 335n 0 50p
 .control
 run

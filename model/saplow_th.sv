@@ -36,7 +36,8 @@ module saplow_th (
   real f_u     = 171e6;     // Hz, hold loop crossover (beta * A_OTA)
   real slew    = 0.5;       // V/ns, differential
   real vn_hold = 160e-6;    // V rms differential, hold-phase output noise
-  real t_ap    = 0.0;       // s, aperture delay from clk's fall
+  real t_ap    = -1.0;      // s, aperture delay from clk's fall; < 0: from the track loop
+  real t_ap_nr, t_ap_conv;  // s, in use for each mode
   real t_wake_ns = 1000.0;
   real t_step  = 50.0;      // ps, output update while the hold loop settles
   integer noise_on = 1;
@@ -72,6 +73,7 @@ module saplow_th (
   localparam integer PER_DECADE = 40;
 
   real m_re[0:2][0:3], m_im[0:2][0:3];  // admittance matrix with the injection column
+  real h_re, h_im;                       // q/Cs per unit injection, from the last h2 call
 
   function real h2(input real w, input integer src, input real r_f);
     real r, g_f, g_sw, g_l, d, ys_re, ys_im, u_re, u_im, p_re, p_im, t_re, t_im, den;
@@ -140,6 +142,8 @@ module saplow_th (
       // q/Cs = (g_sw (v_w - v_x) + i_sw) / (jw Cs)
       u_re = g_sw * (x_re[2] - x_re[0]) + (src == 3 ? 1.0 : 0.0);
       u_im = g_sw * (x_im[2] - x_im[0]);
+      h_re = u_im / (w * cs);
+      h_im = -u_re / (w * cs);
       h2 = (u_re * u_re + u_im * u_im) / ((w * cs) * (w * cs));
     end
   endfunction
@@ -172,6 +176,20 @@ module saplow_th (
         s0 = s1;
       end
       track_ratio = sum / (kt / cs);
+    end
+  endfunction
+
+  // APERTURE DELAY
+  // The sampled charge follows the source through the same equations (injection 0 is the
+  // source's; the charge crossing S_FB is -Cs e at DC): its phase at 1 MHz gives the
+  // group delay from the sampling edge, because the track loop leaves a residual on X in
+  // quadrature with the input.
+  function real loop_delay(input real r_f);
+    real w, unused;
+    begin
+      w = TWO_PI * 1e6;
+      unused = h2(w, 0, r_f);
+      loop_delay = -$atan2(-h_im, -h_re) / w;
     end
   endfunction
 
@@ -212,6 +230,8 @@ module saplow_th (
     ratio_conv = track_ratio(1.0 / (1.0 / r_fb + 1.0 / r_on_by));
     sigma_nr = $sqrt(ratio_nr * 2.0 * kt / cs);
     sigma_conv = $sqrt(ratio_conv * 2.0 * kt / cs);
+    t_ap_nr = (t_ap < 0.0) ? loop_delay(r_fb) : t_ap;
+    t_ap_conv = (t_ap < 0.0) ? loop_delay(1.0 / (1.0 / r_fb + 1.0 / r_on_by)) : t_ap;
   end
 
   // CONTROL LATCHES (transparent while clk is low)
@@ -240,7 +260,7 @@ module saplow_th (
   // Sampling edge: S_FB opens after the aperture delay; the island's charge holds the
   // input and the track-phase noise, the OTA adds its gain error and hold noise.
   always @(negedge clk) if (trk_q) begin
-    #(t_ap * 1e12);
+    #((nr_q ? t_ap_nr : t_ap_conv) * 1e12);
     v_sample = vinp - vinn;
     if (noise_on != 0) v_sample = v_sample + gauss(nr_q ? sigma_nr : sigma_conv);
     v_target = gain * v_sample;

@@ -12,7 +12,7 @@ module saplow_th_tb;
   integer nr = 1;           // nr_en
   integer skip = 4;         // periods before the record
   real amplitude = 1.0;     // V differential peak
-  real t_ap = 0.0;          // s, the model's aperture delay (same plusarg)
+  real t_ap;               // s, the model's aperture delay in the recorded mode
   reg [1023:0] out_file;
 
   reg clk = 1'b1, trk = 1'b1, nr_en = 1'b1, pd = 1'b0;
@@ -28,6 +28,8 @@ module saplow_th_tb;
   // only at that instant, so the record is exact with no fine input grid.
   always @(negedge clk) begin : input_drive
     real t, v;
+    t_ap = (nr != 0) ? dut.t_ap_nr : dut.t_ap_conv;
+    if (t_ap * 1e12 < 2.0) t_ap = 2e-12;
     #($rtoi(t_ap * 1e12) - 1);
     t = ($realtime + 1.0) * 1e-12;
     v = (cycles == 0) ? 0.0
@@ -41,9 +43,7 @@ module saplow_th_tb;
     void'($value$plusargs("CYCLES=%d", cycles));
     void'($value$plusargs("NR=%d", nr));
     void'($value$plusargs("AMPLITUDE=%f", amplitude));
-    void'($value$plusargs("T_AP=%f", t_ap));
     if (!$value$plusargs("OUT=%s", out_file)) out_file = "held.txt";
-    if (t_ap * 1e12 < 2.0) t_ap = 2e-12;
     nr_en = (nr != 0);
     fd = $fopen(out_file, "w");
     if (fd == 0) begin
@@ -63,6 +63,7 @@ module saplow_th_tb;
     $display("ratio_conv_equation = %.6f", dut.ratio_conv);
     $display("sigma_nr_v = %.6e", dut.sigma_nr);
     $display("tau_hold_ns = %.4f", dut.tau * 1e9);
+    $display("aperture_ns = %.4f", ((nr != 0) ? dut.t_ap_nr : dut.t_ap_conv) * 1e9);
     $finish;
   end
 

@@ -92,9 +92,15 @@ S_FB's own noise (both ends at X, its current noise: 1.005 of 4kT/R_on at tt, ch
 0.8..1.25); the preamp's R_L and R_FB with the pair and tail off, Y and W at Y's track
 voltage (1 kHz AC; R_L by its DC current too: 1982.5 against 1982.6 Ohm at tt).
 
-Not measured by this bench: T_AP (the clock generator is not among its cells; the
-model's default is 0) and the slew rate (default 0.5 V/ns differential, the Saplow
-architecture's target of 0.25 V/ns a side). Both are plusargs.
+The aperture delay comes from the same nodal equations: the phase of the sampled charge
+against the source at 1 MHz gives the group delay from the sampling edge (1.49 ns with
+the noise-reducing loop, 0.40 ns conventional, tt; `aperture_ns`). The whole circuit
+shows ~1.6 ns (the held error of 10.6 mV on a 6.5 V/us slope in a scratch startup run
+at tt, measured from ph1e's fall; design notes, "Model, control logic and the logic in
+the run", entry 3). The clock generator's delay from CLK to ph1e is not in it, as the
+clock generator is not among this bench's cells; a plusarg T_AP can set the whole delay.
+Not measured by this bench: the slew rate (default 0.5 V/ns differential, the Saplow
+architecture's target of 0.25 V/ns a side), a plusarg.
 
 The model in Icarus (model/saplow_th_tb.sv): the input is set 1 ps before each sampling
 instant to its value there, the held difference is read 1 ps before clk rises.
