@@ -89,7 +89,8 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - medium
      - Budget rewritten per side; track_noise prints each source's share; the model
        also takes C_X and gamma.
-     - track_noise's shares at every corner; the model's row model_agreement (open).
+     - track_noise's shares at every corner; the model's row model_agreement at every
+       corner (the model's nodal equations also take Cgd, C_Y, C_W and S_FB's noise).
    * - B5
      - S_IN's and the preamp residual's HD3 add in phase.
      - high
@@ -132,17 +133,20 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
    * - S4
      - Nothing says when sample_valid may rise after power-down.
      - medium
-     - Rule for the control logic: sample_valid low for a stated number of periods
-       after PD falls, checked against a transistor PD-release run.
-     - Open (control logic), listed in signoff/pending.
+     - Rule for the control logic: sample_valid low for 40 periods after PD falls
+       (WAKE_PERIODS) and 2 after a mode change, checked against the whole circuit
+       with saplow_ctrl releasing PD.
+     - Rows ctrl_pd_wake and ctrl_valid_err (startup bench, every corner); the case
+       ctrl_wake_short (make ctrl-cases) fails ctrl_valid_err.
    * - R1
      - CI spent 232 CPU-minutes; on a 2-core machine that passes the 120 minutes
        allowed before the extracted SFDR is added.
      - high
      - SFDR runs only on the extracted core, its fingers merged; whole-circuit records
        shortened; speed options shown against the figure at the row's worst corner;
-       the two configurations share the cores. Final clean-clone run: 150.2 CPU-min,
-       22 min wall on 8 cores, longest simulation 16.0 min.
+       the two configurations share the cores. Final clean-clone run of the model
+       and logic step: 157.9 CPU-min, 25 min wall on 8 cores, longest simulation
+       16.1 min (the margin on CPU is 1.3%).
      - The CPU-by-bench table of the final CI run ("Saplow CI cost").
    * - R2
      - ``make sim`` failed on a fresh machine (matplotlib and the meas package were
@@ -179,12 +183,18 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
    * - R6
      - The whole circuit with its control logic acting is never judged.
      - high
-     - Belongs to the model and logic step.
-     - Open (control logic), listed in signoff/pending.
+     - The startup bench runs saplow_ctrl through d_cosim: supply ramp with the logic
+       in reset, PD released with the clock running, conventional, single-shot and
+       run modes, a held input. The rising-edge NR_EN launch does not race here (the
+       NR_EN latch stays open until PH2 falls), so the bench also times every control
+       edge at the pins.
+     - Rows ctrl_valid_err, ctrl_pd_wake, ctrl_runts and ctrl_edges at every corner;
+       make ctrl-cases (doc/records/ctrl_cases.txt).
    * - R7
      - A style pass that cut every header would also cut the measured effect of speed
        options and the reason for noiseless DC-path resistors.
      - low
-     - Belongs to the model and logic step; speed options keep their measured effect
-       beside them.
+     - Headers cut (ports in the README's table); each speed option keeps its measured
+       effect, each noiseless DC path its reason, beside its line; the comparison of
+       every file with comments and docstrings removed showed no other change.
      - Reading the benches.

@@ -7,9 +7,10 @@ import sys
 # wall time is CPU time only with no more ngspice runs than cores at once; the CPU
 # seconds given are shared out by wall time, an estimate
 def runs(top):
-    """(configuration, bench, seconds) of every finished ngspice run below top."""
-    for cmd in sorted(top.rglob("run.log.cmd")):
-        log = cmd.with_name("run.log")
+    """(configuration, bench, seconds) of every finished ngspice run and command bench
+    run below top."""
+    for cmd in sorted([*top.rglob("run.log.cmd"), *top.rglob("command.log.cmd")]):
+        log = cmd.with_name(cmd.name[:-len(".cmd")])
         if not log.exists():
             continue
         parts = cmd.relative_to(top).parts
@@ -33,7 +34,7 @@ def main(top, cpu_seconds=None):
         count[config, bench] += 1
         longest[config, bench] = max(longest[config, bench], seconds / 60)
     if not minutes:
-        sys.exit(f"ci_cost: no finished ngspice run below {top}")
+        sys.exit(f"ci_cost: no finished run below {top}")
     total = sum(minutes.values())
     share = cpu_seconds / 60 / total if cpu_seconds else None
     print("| Configuration | Bench | Runs | Wall minutes | Longest run (wall min) | CPU minutes (estimate) |")

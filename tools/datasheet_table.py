@@ -171,7 +171,7 @@ def row_line(config_name, spec, values, items, stretch):
     return cells, verdict
 
 
-def build_table(build, config_dir=None):
+def build_table(build, config_dir=None, run_name=None):
     heading = []
     lines = ["| Row | What it is | Limit | Min | Typ (tt) | Max | Worst at | Source | Verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -208,7 +208,7 @@ def build_table(build, config_dir=None):
             lines.append("| " + " | ".join([f"`{spec['name']}`", about, limit_text(spec)] + cells[:4]
                                            + [source, cells[4]]) + " |")
 
-    title = (f"Results of the sign-off run in `{build}`: "
+    title = (f"Results of {run_name or f'the sign-off run in `{build}`'}: "
              + "; ".join(heading) + ".")
     return [title, ""] + lines, counts
 
@@ -233,9 +233,10 @@ def main(argv=None):
                         help="folder holding saplow/ and saplow_core/ (default build/signoff)")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--config-dir", help="folder of the configurations (default: signoff/ beside the run's build/)")
+    parser.add_argument("--run-name", help="names the run in the heading (default: its folder)")
     args = parser.parse_args(argv)
     try:
-        table, counts = build_table(args.build, args.config_dir)
+        table, counts = build_table(args.build, args.config_dir, args.run_name)
         fill(args.datasheet, table)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

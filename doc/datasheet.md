@@ -1,0 +1,380 @@
+# Saplow datasheet
+
+Saplow is a fully differential track-and-hold IP for the baseband ADC of a radio
+receiver, on IHP SG13G2 with 3.3 V sg13_hv devices. It samples at 40 MS/s onto
+Cs = 1 pF per side and drives the next stage's 1 pF per side through a two-stage Miller
+flip-around OTA. No trim is applied, so every figure is untrimmed.
+
+The sampled thermal noise is held below kT/C by feedback noise reduction ("Sampling
+Circuits That Break the kT/C Thermal Noise Limit", Section III). During track the
+summing node X is held by a resistively loaded NMOS preamp whose output returns through
+R_FB. The sampling bandwidth is then set by G_M,eff = G_M*R_L/(R_L+R_FB), while the
+noise comes from G_M, so the noise bandwidth and the dominant noise source are set
+apart.
+
+| Figure | Value | Run and netlist |
+|---|---|---|
+| Sampled track-phase noise, noise-reducing loop on | 0.50 of 2kT/Cs at tt, 0.52 worst | CI run, extracted core |
+| The same with the loop off (NR_EN = 0, plain auto-zero sampling) | 1.16 of 2kT/Cs at tt | CI run, extracted core |
+| Input-referred noise at 85 C, track plus hold, rms differential | 188.6 uV worst (ff_cold) | CI run, schematic |
+| SFDR, 2 Vppd at 9.375 MHz | 70.1 dB at tt, 63.6 dB worst (ss_cold) | CI run, extracted core |
+| Full-scale step settled to 0.1% | 8.47 ns worst (ss_cold) | CI run, schematic |
+| Power at 40 MS/s | 9.69 mW at tt | CI run, schematic |
+| Power in power-down, CLK stopped low / running | 69.4 uW / 1.77 mW at tt | `make pd-power`, schematic |
+| Drawn sampling core | 136 x 253 um, DRC and LVS clean | CI run, `layout/saplow_core.py` |
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. Every
+noise figure in this datasheet is therefore an estimate from .noise on the track or hold
+configuration.
+
+"CI run" below means `signoff run` of both sign-off configurations on a clean clone at
+commit d3ad8cb, 2026-12-21. The schematic configuration (`saplow`) simulates every block
+as hand-written transistors with estimated wire loads. The extracted configuration
+(`saplow_core`) puts Magic's C-only extraction of the drawn core into the analog top,
+with the other blocks as schematics. Corners are tt (3.3 V, 27 C), ss_hot (3.0 V,
+85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with DVDD at 1.2, 1.08, 1.08
+and 1.32 V.
+
+![Whole circuit at typical](img/sim_tt.png)
+
+Inputs, phases and held outputs of the whole circuit at tt (`make sim`: the track_hold
+bench on the schematic, run on CI's clean clone).
+
+## Pins
+
+### Analog top, saplow_th
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply, also the phase drivers and the CLK level shifter |
+| VSS | supply | 0 V | ground and substrate |
+| DVDD | supply | 1.08 to 1.32 V | supply of the control inputs' domain |
+| INP, INN | in | VCM +- 0.5 V | differential input, 2 Vppd full scale |
+| OUTP, OUTN | out | VCM +- 0.5 V | held output, 1 pF load per side |
+| VCM | in | 1.65 V | common mode of the input and the output, from 1 kOhm |
+| IBIAS | in | 20 uA | reference current into the pin |
+| CLK | in | DVDD | 40 MHz; high = track, the sample is taken when CLK falls |
+| TRK | in | DVDD | 0 skips the next track phase, so the output holds on; latched while CLK is low |
+| NR_EN | in | DVDD | 0 keeps S_BY closed through track (conventional auto-zero sampling); latched while PH2 is high |
+| PD | in | DVDD | 1 turns every bias current off; the clock generator keeps running |
+
+### Control logic, saplow_ctrl
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | CLK of the analog top, 40 MHz, high = track |
+| rst_n | in | asynchronous reset, active low; reset gives the power-down state |
+| mode[1:0] | in | operating mode (next section) |
+| hold_exp[2:0] | in | single-shot hold of 2^hold_exp periods |
+| trk | out | to TRK of saplow_th |
+| nr_en | out | to NR_EN of saplow_th |
+| pd | out | to PD of saplow_th |
+| sample_valid | out | high on the falling edge of a sample that the back end may use |
+
+Every output of saplow_ctrl comes from a register on CLK's falling edge, the sampling
+edge. The clock generator takes TRK and NR_EN in the low phase that follows, so a
+setting acts from the next track phase on. saplow_ctrl is built from the kit's 1.2 V
+standard cells, so its outputs are at the DVDD level.
+
+## Operation
+
+CLK high is track. The input charges the bottom plate P of Cs through S_IN while the
+preamp holds the top plate X at its self-biased point. For the first 2.5 to 4 ns of
+track (ph1r) S_BY shorts R_FB, so the loop is a fast auto-zero that clears the kick of
+the previous hold. Then the noise-reducing loop settles for at least four of its time
+constants. At CLK's falling edge ph1e opens S_FB first and ph1 opens S_IN 0.4 to 0.6 ns
+later, so the sample is taken on X (bottom-plate sampling). During the hold (CLK low,
+about 12 ns) S_FL flips P onto the output of the same sign and the OTA returns X to its
+virtual ground, for a gain of 1. The held value lags CLK's falling edge by about 1.7 ns
+(aperture delay at tt, sfdr bench, CI run, extracted core), because the track loop
+leaves a residual on X in quadrature with the input. The output holds until CLK rises,
+when S_OR shorts the outputs for the next track phase.
+
+| mode | Name | trk | nr_en | pd | sample_valid |
+|---|---|---|---|---|---|
+| 01 | noise-reduced run (the product mode) | 1 | 1 | 0 | 1 on every sampling edge once settled |
+| 10 | conventional sampling (S_BY closed through track) | 1 | 0 | 0 | 1 on every sampling edge once settled |
+| 11 | single-shot hold | 1 for one sample, then 0 for 2^hold_exp periods | 1 | 0 | 1 on the sampling edge of the held sample, 0 on the hold edges |
+| 00 | power-down (a bus tied low is safe) | 1 | 0 | 1 | 0 |
+
+In single-shot hold one input sample is held while the ADC converts it many times. A
+frame is one track phase and 2^hold_exp periods without track (1 to 128 periods). The
+sample taken at edge s stays on the output until CLK rises after edge s + 2^hold_exp,
+and sample_valid marks it on edge s only.
+
+sample_valid is low in power-down and for 40 periods (1 us) after pd falls, while the
+bias lines recharge from the 20 uA reference. After every other change of mode or of
+hold_exp it is low for 2 periods, since a setting launched on one falling edge acts in
+the track phase before the next. A change during wake-up does not
+shorten the wake count. A change ends a single-shot hold at the edge that captures it.
+
+The clock generator is not gated by PD. With CLK running in power-down the phase lines
+keep switching, which sets the power-down supply current (see Power).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| Ambient temperature | -40 | 27 | 85 | C |
+| VCM, from 1 kOhm | | 1.65 | | V |
+| IBIAS, into the pin | | 20 | | uA |
+| CLK frequency | | 40 | | MHz |
+| CLK edges (at the pin, from 100 Ohm) | | 0.1 | | ns |
+| Source impedance, per side | | 50 | | Ohm |
+| Load, per output | | 1 | | pF |
+| Input full scale, differential | | 2 | | Vppd |
+
+The whole-circuit benches put these conditions around saplow_th
+(`benches/th_fixture.spice`), with each block's supply from its own source so that its
+current can be read. The block benches load each block with its next stage.
+
+## Electrical characteristics
+
+The table holds every row of the sign-off configurations: the specification's rows and
+the project's own. Min, typ and max are taken over the corners (and over the 10 fixed
+mismatch seeds where a row has samples). Typ is the tt figure, or the mean of the tt
+samples. Source says which netlist the figure comes from: schematic, extracted core, the
+real-number model, or the control logic's RTL and gate-level netlist. A stretch row is
+printed and gates nothing.
+
+<!-- rows: generated by tools/datasheet_table.py; do not edit -->
+Results of CI's clean-clone run of commit d3ad8cb (2026-12-21, 8 cores, HOME unset): `saplow` (verdict PASS, report.json written 2026-12-21 05:30 UTC); `saplow_core` (verdict PASS, report.json written 2026-12-21 05:22 UTC).
+
+| Row | What it is | Limit | Min | Typ (tt) | Max | Worst at | Source | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| `noise_ratio` | Sampled track-phase noise power over 2kT/Cs at the same temperature, schematic (estimate from .noise; the extracted core is judged by saplow_core) | at most 0.7 | 0.4965 | 0.5198 | 0.5396 | ff_cold | schematic | met |
+| `noise_ratio_stretch` | Stretch: noise ratio | at most 0.55 | 0.4965 | 0.5198 | 0.5396 | ff_cold | schematic | met (stretch) |
+| `total_noise` | Input-referred noise estimate at 85 C: track-phase sampled plus hold-phase, rms differential | at most 200 uV | 181.39 | 183.33 | 188.57 | ff_cold temp=85 | schematic | met |
+| `settling` | Full-scale step settles to 0.1% after the hold edge | at most 10 ns | 6.664 | 6.9655 | 8.4723 | ss_cold | schematic | met |
+| `ota_gain` | Hold OTA open-loop DC gain, differential | at least 70 dB | 79.8 | 82.32 | 86.9 | ss_hot | schematic | met |
+| `ota_gain_mc` | Hold OTA DC gain under mismatch | at least 70 dB | 79.05 | 82.33 (mean of 10) | 87.21 | ss_hot sample 6 | schematic | met |
+| `preamp_pm` | Phase margin of the track-phase preamp loop with R_FB | at least 55 deg | 90.85 | 92.1 | 92.13 | ss_cold | schematic | met |
+| `preamp_pm_mc` | Preamp loop phase margin under mismatch | at least 55 deg | 90.76 | 92.13 (mean of 10) | 92.44 | ss_cold sample 5 | schematic | met |
+| `hold_pm` | Phase margin of the hold loop (OTA with flipped-around Cs, 1 pF load) | at least 55 deg | 63.52 | 68.96 | 72.69 | ff_cold | schematic | met |
+| `hold_pm_mc` | Hold loop phase margin under mismatch | at least 55 deg | 60.34 | 68.59 (mean of 10) | 74.57 | ff_cold sample 6 | schematic | met |
+| `cmfb_pm` | Phase margin of the OTA's common-mode feedback loop in hold | at least 45 deg | 68 | 71.62 | 76.29 | ff_cold | schematic | met |
+| `function_tt` | Whole circuit: largest error of a held output against the sampled input, typical | at most 2 mV | 0.273 | 0.273 | 0.273 | tt | schematic | met |
+| `function` | Whole circuit: largest error of a held output against the sampled input | at most 5 mV | 0.2037 | 0.273 | 1.8408 | ss_hot | schematic | met |
+| `startup` | From the end of the supply ramp until bias currents and output common mode are within 5% of final | at most 5 us | 0.375 | 0.625 | 0.825 | ss_cold | schematic | met |
+| `power` | Power from both supplies at 40 MS/s, typical | at most 10 mW | 9.6864 | 9.6864 | 9.6864 | tt | schematic | met |
+| `model_agreement` | Real-number model's noise ratio against the transistors', same corner | at most 10 % | 2.448 | 2.849 | 3.507 | ss_cold | model | met |
+| `logic_bench` | Control logic: failed checks in its self-checking and reset benches | at most 0 | 0 | 0 | 0 | tt | control logic | met |
+| `logic_setup` | Control logic: worst setup slack, slow corner, 5% derate | at least 0 ns | 7.2264 | 7.2264 | 7.2264 | tt | control logic | met |
+| `logic_hold` | Control logic: worst hold slack, fast corner, 5% derate | at least 0 ns | 0.1317 | 0.1317 | 0.1317 | tt | control logic | met |
+| `logic_route` | Control logic: violations after detailed routing | at most 0 | 0 | 0 | 0 | tt | control logic | met |
+| `latch_hold` | Held value with TRK and NR_EN changing 50 ps from CLK's edges, whole circuit (same bar as function_tt) | at most 2 mV | 0.4098 | 0.4098 | 0.4098 | tt | schematic | met |
+| `latch_runts` | ph1 pulses shorter than 10 ns with TRK and NR_EN changing near CLK's edges, whole circuit | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `clk_ok` | Clock generator: every phase and complement toggles each period at full swing (1 = yes) | at least 1 | 1 | 1 | 1 | tt | schematic | met |
+| `clk_gap` | Clock generator: ph1/ph2 non-overlap gap on the loaded lines | at least 0.3 ns | 0.5005 | 0.6576 | 0.8809 | ff_cold | schematic | met |
+| `clk_lead` | Clock generator: ph1e falls before ph1 (S_FB opens first) | at least 0.3 ns | 0.4329 | 0.5008 | 0.5726 | ff_cold | schematic | met |
+| `clk_ph1r` | Clock generator: ph1r (S_BY) width | 2.5 to 4 ns | 2.643 | 3.1983 | 3.8701 | ss_cold | schematic | met |
+| `clk_ph1r_end` | Clock generator: from ph1r's end to the sampling edge (>= 4 time constants of the noise loop at ss_hot) | at least 6.4 ns | 7.3169 | 8.1364 | 8.8961 | ss_hot | schematic | met |
+| `clk_xing_hv` | Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: every phase at full swing | at least 1 | 1 | no tt run | 1 | ss_cold dvdd=1.08 vdd=3.6 | schematic | met |
+| `clk_xing_hv_gap` | Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: non-overlap gap | at least 0.3 ns | 0.6443 | no tt run | 0.6443 | ss_cold dvdd=1.08 vdd=3.6 | schematic | met |
+| `clk_xing_hv_lead` | Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1e lead | at least 0.3 ns | 0.6066 | no tt run | 0.6066 | ss_cold dvdd=1.08 vdd=3.6 | schematic | met |
+| `clk_xing_hv_ph1r` | Clock generator at ss, -40 C, VDD 3.6 V, DVDD 1.08 V: ph1r width | 2.5 to 4 ns | 3.7348 | no tt run | 3.7348 | ss_cold dvdd=1.08 vdd=3.6 | schematic | met |
+| `clk_xing_lv` | Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: every phase at full swing | at least 1 | 1 | no tt run | 1 | ff_cold dvdd=1.32 temp=85 vdd=3.0 | schematic | met |
+| `clk_xing_lv_gap` | Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: non-overlap gap | at least 0.3 ns | 0.6929 | no tt run | 0.6929 | ff_cold dvdd=1.32 temp=85 vdd=3.0 | schematic | met |
+| `clk_xing_lv_lead` | Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1e lead | at least 0.3 ns | 0.3968 | no tt run | 0.3968 | ff_cold dvdd=1.32 temp=85 vdd=3.0 | schematic | met |
+| `clk_xing_lv_ph1r` | Clock generator at ff, 85 C, VDD 3.0 V, DVDD 1.32 V: ph1r width | 2.5 to 4 ns | 2.6968 | no tt run | 2.6968 | ff_cold dvdd=1.32 temp=85 vdd=3.0 | schematic | met |
+| `clk_runts` | Clock generator: runt phases with TRK and NR_EN changing 10 and 50 ps from CLK's edges (review finding L4) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `ota_gain_cm_high` | Hold OTA DC gain under mismatch, inputs 0.15 V above X's track common mode, ff_cold | at least 70 dB | 83.27 | no tt run | 84.23 | ff_cold dvcm=0.15 sample 6 | schematic | met |
+| `ota_gain_cm_low` | Hold OTA DC gain under mismatch, inputs 0.15 V below X's track common mode, ss_hot | at least 70 dB | 79.17 | no tt run | 80.49 | ss_hot dvcm=-0.15 sample 6 | schematic | met |
+| `model_noise_ratio` | Real-number model: sampled noise over 2kT/Cs, from its block-simulated parameters | at most 0.7 | 0.514 | 0.5347 | 0.5563 | ff_cold | model | met |
+| `ctrl_valid_err` | saplow_ctrl in the run: held output against the input at its sampling edge, every sample marked valid (the function row's bar) | at most 5 mV | 1.6495 | 1.7379 | 1.9435 | ss_hot | schematic | met |
+| `ctrl_pd_wake` | saplow_ctrl in the run: periods from PD's fall until every held output is within 5 mV (saplow_ctrl's WAKE_PERIODS) | at most 40 periods | 6 | 7 | 8 | ss_hot | schematic | met |
+| `ctrl_runts` | saplow_ctrl in the run: phase pulses shorter than their least width (ph1, ph1e, ph2 8 ns; ph1r 2 ns) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `ctrl_edges` | saplow_ctrl in the run: TRK, NR_EN and PD edges at the pins later than 8.5 ns after a CLK fall (the clock generator latches TRK and NR_EN while CLK is low) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `noise_ratio` | Sampled track-phase noise power over 2kT/Cs at the same temperature, extracted core (estimate from .noise) | at most 0.7 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met |
+| `noise_ratio_stretch` | Stretch: noise ratio, extracted core | at most 0.55 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met (stretch) |
+| `sfdr` | SFDR, 2 Vppd at 9.375 MHz, 40 MS/s, 64-point coherent record, extracted core in the whole circuit | at least 60 dB | 63.598 | 70.148 | 70.148 | ss_cold | extracted | met |
+| `sfdr_stretch` | Stretch: SFDR, extracted core | at least 70 dB | 63.598 | 70.148 | 70.148 | ss_cold | extracted | not met (stretch) |
+<!-- end rows -->
+
+Every row is met in this run, both configurations ending SIGNOFF PASS. The one stretch
+row not met is the SFDR of 70 dB, met at tt (70.15 dB) only.
+
+### The technique at work
+
+| Corner | Schematic, NR_EN = 1 | Schematic, NR_EN = 0 | Extracted, NR_EN = 1 | Extracted, NR_EN = 0 |
+|---|---|---|---|---|
+| tt | 0.520 | 1.292 | 0.503 | 1.164 |
+| ss_hot | 0.512 | 1.157 | 0.495 | 1.052 |
+| ss_cold | 0.497 | 1.225 | 0.473 | 1.086 |
+| ff_cold | 0.540 | 1.444 | 0.522 | 1.287 |
+
+Sampled track-phase noise over 2kT/Cs, with the noise-reducing loop (NR_EN = 1) and with
+S_BY closed through track (NR_EN = 0), from the track_noise bench of the CI run. With the
+loop on, the noise is 0.37 to 0.47 of the conventional figure.
+
+![Noise ratio with NR_EN on and off](img/noise_nr_on_off.png)
+
+Noise ratio at each corner with NR_EN = 1 and 0, schematic and extracted core
+(`make datasheet-plots` from the CI run's track_noise bench).
+
+![Held output spectrum](img/sfdr_spectrum.png)
+
+Held output spectrum of the 64-point SFDR record at tt and ss_cold, whole circuit with
+the extracted core (`make datasheet-plots` from the CI run's sfdr bench). The worst spur
+is the third harmonic at every corner.
+
+![Model SNDR spectrum](img/model_sndr_spectrum.png)
+
+4096-point coherent record of the real-number model at 9.375 MHz, 2 Vppd, tt: SNDR
+72.32 dB, noise floor -105.4 dBFS a bin (`make datasheet-plots` from the model bench of
+the CI run). The model is linear, so its spectrum shows noise alone, and its SFDR
+(95.7 dB) is not compared with the transistors'.
+
+| Corner | Noise ratio, transistors (schematic) | Noise ratio, model | Difference | SNDR at 9.375 MHz (model) | SNDR at 19.99 MHz (model) |
+|---|---|---|---|---|---|
+| tt | 0.5198 | 0.5347 | 2.85% | 72.32 dB | 72.29 dB |
+| ss_hot | 0.5119 | 0.5244 | 2.45% | 71.66 dB | 71.63 dB |
+| ss_cold | 0.4965 | 0.5140 | 3.51% | 73.50 dB | 73.47 dB |
+| ff_cold | 0.5396 | 0.5563 | 3.10% | 73.21 dB | 73.18 dB |
+
+Model bench of the CI run: the model's parameters each come from a block run at the
+corner, and the transistor figure is track_noise's method run by the same bench (an
+estimate from .noise). The model's SNDR is its sampled and hold noise against a 2 Vppd
+sine.
+
+### Noise
+
+| Figure (estimate from .noise) | tt | Worst | Run |
+|---|---|---|---|
+| Sampled track-phase noise, rms differential, 27 C | 65.0 uV | 67.2 uV (ss_hot, 85 C) | CI run, track_noise, schematic |
+| Track-phase noise at 85 C | 71.7 uV | 77.5 uV (ff_cold) | CI run, total_noise, schematic |
+| Hold-phase noise at 85 C, into 1 pF | 168.7 uV | 171.9 uV (ff_cold) | CI run, total_noise, schematic |
+| Total input-referred noise at 85 C | 183.3 uV | 188.6 uV (ff_cold) | CI run, total_noise, schematic |
+
+The hold phase dominates, at 85% of the noise power at tt: the OTA's first stage 28%,
+its second stage 39%, S_FL 11%. Of the track-phase noise at tt the preamp's pair is 45%
+and R_FB 36%. In track the noise loop's time constant is 1.35 ns at tt and 1.59 ns at
+ss_hot (preamp_loop, CI run, schematic).
+
+### Output offset
+
+The held output for a zero input, on the schematic with 10 fixed mismatch seeds at each
+corner (`make mismatch-offset`, doc/records/mismatch_offset.txt). No row bounds it.
+
+| Corner | Seeds that ran | Mean | Sigma |
+|---|---|---|---|
+| tt | 10 | 2.27 mV | 7.13 mV |
+| ss_hot | 5 | -0.66 mV | 5.85 mV |
+| ss_cold | 10 | 2.05 mV | 5.27 mV |
+| ff_cold | 10 | 2.77 mV | 9.18 mV |
+
+Most of the offset is the preamp's own, which the track loop leaves on X and the hold
+passes to the output. At ss_hot five seeds found no operating point for the whole
+circuit and are listed in the record as failed runs.
+
+## Power
+
+| Block | Supply | Running at 40 MS/s | Power-down, CLK running | Power-down, CLK held high | Power-down, CLK held low |
+|---|---|---|---|---|---|
+| Sampling core (preamp, switches) | VDD | 3246 uW | -0.4 uW | 0.0 uW | 0.0 uW |
+| Hold OTA and CMFB | VDD | 4612 uW | -1.0 uW | 0.0 uW | -0.5 uW |
+| Bias bank, with the 20 uA reference | VDD | 147 uW | 69.8 uW | 69.8 uW | 69.8 uW |
+| Clock generator | VDD | 1680 uW | 1699.2 uW | 55.7 uW | 0.1 uW |
+| CLK and control inputs | DVDD | 1.4 uW | 1.4 uW | 0.0 uW | 0.0 uW |
+| Total | | 9686 uW | 1769.1 uW | 125.5 uW | 69.4 uW |
+
+All at tt, on the schematic. Running is the power bench of the CI run, with period
+means over 8 periods. Power-down is the pd_power bench with PD high and the input at
+VCM (`make pd-power`, doc/records/pd_power.txt). With CLK running its figures are means
+over 8 periods after 0.8 us, with CLK held high an operating point, and with CLK held
+low the mean of 4 periods after 0.2 us of a transient in which CLK falls once.
+
+| Corner | Power-down, CLK running | Power-down, CLK held high | Power-down, CLK held low |
+|---|---|---|---|
+| tt (3.3 V, 27 C) | 1769.1 uW | 125.5 uW | 69.4 uW |
+| ss_hot (3.0 V, 85 C) | 1410.7 uW | 103.5 uW | 61.6 uW |
+| ss_cold (3.0 V, -40 C) | 1377.7 uW | 105.4 uW | 62.8 uW |
+| ff_cold (3.6 V, -40 C) | 2218.8 uW | 152.9 uW | 78.3 uW |
+
+In power-down the bias bank still sinks the 20 uA reference that flows into IBIAS, and
+the clock generator keeps switching the phase lines while CLK runs. Stopping CLK
+therefore saves most of the power-down current. CLK should be stopped low. With CLK
+high the clock generator draws 14 to 21 uA over the corners, close to what its two
+400 kOhm pulls to the hold state take with VDD across them, and with CLK low it draws
+under 0.02 uA. The core and the OTA stay within 2.3 uW of zero in every case (the
+largest, 2.3 uW, is the OTA at ss_hot with CLK running). Their small negative figures
+are charge that floating nodes (the outputs, the OTA's inner nodes) still return to the
+supplies at the end of the window.
+
+## Planted faults
+
+Each planted fault is a slip that a designer could make, applied as a patch to a copy of
+the project. Sign-off must fail on the row it names.
+
+| Fault | Configuration | Slip | Caught by | Figure under the fault |
+|---|---|---|---|---|
+| miller_quarter | saplow | the P side's Miller capacitor drawn at a quarter of its area (~0.42 pF instead of 1.7 pF) | hold_pm | 30.47 deg at ff_cold (limit 55), CI run |
+| rfb_short | saplow | R_FB's segments drawn 0.52 um long instead of 5.2 um (a slipped decimal point), so R_FB is ~0.4 of R_L and the loop is nearly plain auto-zero | noise_ratio | 1.076 at ff_cold (limit 0.7), CI run |
+| rfb_short_model | saplow | the same patch | model_noise_ratio | 1.101 at ff_cold (limit 0.7), CI run, model |
+| cs_plates_swapped | saplow_core | one of the four P-side Cs units drawn with its plates swapped (top plate on P, bottom plate on X) | lvs | LVS mismatch, CI run |
+| ctrl_valid_early | saplow | the wake count not reloaded on the edge where pd falls, so sample_valid rises one period early after power-down | logic_bench | 32 failures (limit 0), CI run, RTL and gates |
+
+## Changes from the 0.18 um original
+
+The prototype of "Sampling Circuits That Break the kT/C Thermal Noise Limit"
+(Section III-D) was built in a 0.18 um CMOS process at 40 MS/s, with Cs = 2.4 pF,
+1.5 pF more on the summing node, R_L = 330 Ohm, R_FB = 1 kOhm and a preamp gain of
+16 dB. It predicted half of the kT/Cs limit and measured a 48% lower noise power than
+its conventional mode. Saplow keeps the technique and the rate, and changes the
+following.
+
+**Capacitor.** Cs is 1 pF per side, as the specification sets it, in the kit's MIM
+capacitor (cap_cmim, about 1.5 fF/um2). Each side is four 250 fF units drawn one by one,
+so that each unit mismatches on its own, in a common-centroid array with a ring of
+dummies. The bottom plate, whose parasitic to the substrate is the larger one, is on P.
+P is driven by the source in track and by the OTA's output in hold, so its parasitic
+costs little there. The top plate is on X, where every femtofarad lowers the hold
+loop's feedback factor and adds to C_X. X still carries about 0.58 pF besides Cs on the
+schematic and 0.68 pF on the extracted core (the pair's Cgs and Cgd, the OTA's input,
+the switches' junctions and wire), so the hold loop's feedback factor is 0.61 to 0.67
+(hold_loop, CI run, schematic).
+
+**Resistor ratio.** R_FB/R_L is 2.85 (R_L 1.99 kOhm, R_FB 5.67 kOhm, both rppd of the
+same width and orientation, so that the ratio tracks). The original ran at 3.0 with a
+gain of 16 dB, and the plan aimed at 4 to 5 with a gain of about 10 for less noise.
+With 3.3 V devices the pair's Cgd is multiplied by 1 + A onto X, and the OTA's input
+loads X too. Both slow the noise loop, whose time constant is about C_X/G_M,eff, and at
+R_FB/R_L = 4 it was 1.6 ns at tt and 1.83 ns at ss_hot. Four time constants then no
+longer fit between the end of ph1r and the sampling edge. At 2.85 the time constant is
+1.35 ns at tt and 1.59 ns at ss_hot, and 7.3 ns remain between the end of ph1r and the
+sampling edge at ss_hot (row clk_ph1r_end, at least 6.4 ns). The cost is noise. The
+amplifier's term in the reference's equation (13), gamma*R_L/(R_L+R_FB), is gamma/3.85
+here against gamma/5 at a ratio of 4, about 30% more. Neutralising capacitors on X were
+tried instead, and they cut the time constant by 12 to 18% but raised the noise by 4 to
+6% and added to X's parasitic in hold. The built design reaches 0.50 to 0.54 of 2kT/Cs
+against the plan's 0.45.
+
+**Supply.** Saplow runs from 3.0 to 3.6 V on the kit's sg13_hv devices. A 2 Vppd input
+around 1.65 V needs switches with overdrive at both ends of VCM +- 0.5 V, and S_IN (a
+transmission gate with its PMOS four times the NMOS) holds 20.8 to 23.5 Ohm over that
+range at tt. The preamp needs room for the drop on R_L, the pair and a cascoded tail,
+which puts X at 1.9 to 2.75 V over the corners, and the hold OTA must take X's common
+mode at its input while its class-AB output swings 0.5 V per side. At 1.2 V the kit's
+core devices would leave no room for that stack. The cost is speed and power. The
+thick-oxide devices have minimum lengths of 0.45 um (NMOS) and 0.40 um (PMOS) and more
+capacitance for their gm, which loads X and sets the ratio above. The phase lines swing
+3.3 V, so the clock generator takes 1.68 mW of the 9.69 mW at tt, against a plan of
+1.0 mW. CLK and the control inputs come at DVDD (1.2 V) and are level-shifted once.
+
+**Swing.** The full scale is 2 Vppd, each input at VCM +- 0.5 V. The SFDR rows use a
+2 Vppd sine, the settling row a step from -FS to +FS (2 V differential), and the
+function rows 8 DC levels from -0.9 to +0.9 V differential. The reference document
+gives neither its supply nor its full scale. With 2 Vppd, the total input-referred
+noise of 188.6 uV (worst, 85 C) is 71.5 dB below a full-scale sine (derived from the
+total_noise row, not simulated as a spectrum).
+
+## The drawn core
+
+![saplow_core, drawn](img/saplow_core_layout.png)
+
+The drawn sampling core (`layout/saplow_core.py`, `make layout`): 136 x 253 um, zero DRC
+errors in the kit's deck and an LVS match (52 devices, 18 ports) in the CI run. Only the
+core is drawn. The OTA, the bias bank and the clock generator are simulated as
+schematics with estimated wire loads.
