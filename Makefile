@@ -21,10 +21,12 @@ $(DEPS): pyproject.toml
 
 # machine tools: a missing one fails here
 tools:
-	@for tool in ngspice $(SIGNOFF) klayout magic netgen; do \
+	@for tool in ngspice $(SIGNOFF) klayout magic netgen iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -x "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE ($(PYTHON_EXE)) with the klayout module is missing" >&2; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "make: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "make: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
+	@test -f "$$(dirname "$$(command -v ngspice)")/../lib/ngspice/ivlng.so" || { echo "make: ngspice's d_cosim library ivlng.so is missing" >&2; exit 1; }
 
 pytest: $(DEPS) tools
 	$(PYTHON) -m pytest -q

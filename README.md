@@ -26,6 +26,8 @@ Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no t
 | Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.3-0.5 ns earlier; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns |
 | Analog top, one supply a block | `saplow_th_rails` | `ip/th.spice` | VDDCORE, VDDOTA, VDDBIAS, VDDCLK: each block's supply; the rest as `saplow_th` |
 | Analog top | `saplow_th` | `ip/th.spice` | as in the table of `saplow_th`'s ports below |
+| Control logic | `saplow_ctrl` | `rtl/saplow_ctrl.sv` | clk: CLK; rst_n: asynchronous reset to power-down; mode[1:0]: 01 run, 10 conventional, 11 single-shot, 00 power-down; hold_exp[2:0]: single-shot hold of 2^hold_exp periods; trk, nr_en, pd: to TRK, NR_EN, PD, launched on CLK's fall; sample_valid: the sample held from this fall is usable |
+| Real-number model | `saplow_th` | `model/saplow_th.sv` | clk, trk, nr_en, pd: as the analog top's CLK, TRK, NR_EN, PD; vinp, vinn: input (real, volts); voutp, voutn: held output (real, volts) |
 
 ## Block diagram
 

@@ -256,3 +256,11 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
 8. **The power-down current read negative core and OTA currents** in a 200 ns window,
    while floating nodes settled with a ~0.2 us time constant. Fix: a 1 us window and a
    check that the total drifts less than 1% across it (benches/pd_power.py).
+9. **CI's CPU time would have come to ~162 minutes** with the model, the flow, the logic
+   bench, their faults and the logic inside the startup bench (an estimate from the
+   previous run's table). Fixes, each with its measured effect beside it in its deck:
+   power and latch at reltol 1e-3, track_hold at 5e-4, the mode changes of the startup
+   bench in 0.45 us instead of 0.5 us. CI's clean-clone run then used 157.9 of its 160
+   CPU-minutes ("Saplow CI cost"). The settle bench at 3e-4 saved only 6% and stayed at
+   1e-4; the sfdr bench was left alone, as its tt figure is 0.15 dB above the stretch
+   row.
