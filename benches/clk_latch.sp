@@ -49,6 +49,8 @@ Xwp1r ph1r 0 cparasitic c=30f
 Xwp1rb ph1rb 0 cparasitic c=30f
 
 .save v(clk) v(trk) v(nren) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b)
+* KLU: runt_count 0 at tt with it and without
+.option klu
 .tran 10p 480n 0 40p
 .control
 run

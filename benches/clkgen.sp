@@ -46,6 +46,9 @@ Xwp1r ph1r 0 cparasitic c=30f
 Xwp1rb ph1rb 0 cparasitic c=30f
 
 .save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b) i(vdd) i(vdvdd)
+* KLU: every row's figure the same at ff_cold with it and without (lead 0.4329, gap
+* 0.5005, ph1r 2.643 ns)
+.option klu
 .tran 10p 205n 0 40p
 .control
 run

@@ -15,6 +15,8 @@ Vpd pds 0 0
 * reltol 1e-3: latch_err_mv 0.41 against 0.19 at 1e-4 (tt, the rows' corner; bar 2 mV),
 * runt_count 0 both, in 3.1 against ~5 CPU-minutes
 .option reltol=1e-3
+* KLU: latch_err_mv 0.4113 against 0.4098 at tt, runt_count 0 both
+.option klu
 .tran 10p 500n 0 50p
 .control
 run

@@ -12,6 +12,8 @@ Vnren nrens 0 {dvdd}
 * reltol 1e-3: p_mw 9.6864 against 9.6761 mW at 1e-4 (tt, the row's corner), in about
 * half the CPU time (2.2 against ~4.2 min)
 .option reltol=1e-3
+* KLU: p_mw 9.6863 against 9.6864 at tt
+.option klu
 .tran 10p 300n 0 50p
 .control
 run

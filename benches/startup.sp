@@ -30,6 +30,9 @@ Rvalid valid 0 1Meg
 + v(xth.ph1r) v(xth.ph2) v(xth.ph2b) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * reltol 1e-3 (the project's 1e-4 elsewhere): a held output moves by ~0.6 mV (sfdr deck)
 .option reltol=1e-3
+* KLU: every figure the same at tt with it and without (t_ready 0.625 us, 7 periods,
+* valid_err_mv 1.7379)
+.option klu
 .tran 100p 1.855u 0 200p
 .control
 * XSPICE's A devices lower trtol to 1 for the whole circuit; xtrtol keeps ngspice's 7, as

@@ -18,6 +18,8 @@ Vnren nrens 0 {dvdd}
 * 1.841 against 1.1625 mV at ss_hot (a fifth of each margin); against 3e-4 (0.2472,
 * 1.4342) it takes ~20% less CPU time (4.95 against 6.3 min for the two corners)
 .option reltol=5e-4
+* KLU: err_mv 1.8408 mV at ss_hot with it and without
+.option klu
 .tran 10p 335n 0 50p
 .control
 run
