@@ -13,7 +13,8 @@ Vnren nrens 0 {dvdd}
 * on the schematic core it moved 0.69 dB of a 2.6 dB margin
 * run to 1715 ns so the last hold ends inside it at the slow corners
 .option reltol=1e-3
-* KLU: sfdr_db 63.598 at ss_cold on the extracted core with it and without
+* KLU: sfdr_db 63.598 at ss_cold on the extracted core with it and without, 69.982
+* against 70.148 at tt (the stretch row's 70 dB lies between), 13.6 against 16.1 min
 .option klu
 .tran 10p 1715n 0 50p
 .control

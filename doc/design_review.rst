@@ -115,7 +115,7 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - The core is drawn; signoff/saplow_core.toml (kind analog) runs sfdr and
        track_noise with the extracted core inside the analog top, the other blocks as
        schematics.
-     - saplow_core's rows noise_ratio (0.473-0.522) and sfdr (63.6-70.1 dB) at every
+     - saplow_core's rows noise_ratio (0.473-0.522) and sfdr (63.6-70.0 dB) at every
        corner in CI, SIGNOFF PASS.
    * - S2
      - hold_loop under mismatch: a 1 mV offset rails the OTA with no differential DC
@@ -145,8 +145,9 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - SFDR runs only on the extracted core, its fingers merged; whole-circuit records
        shortened; speed options shown against the figure at the row's worst corner;
        the two configurations share the cores. Final clean-clone run of the model
-       and logic step: 157.9 CPU-min, 25 min wall on 8 cores, longest simulation
-       16.1 min (the margin on CPU is 1.3%).
+       and logic step, transient decks on KLU: 145.6 CPU-min, 23 min wall on 8
+       cores, longest simulation 13.6 min; a run of the same work without KLU took
+       157.9 and another 182.8 CPU-min.
      - The CPU-by-bench table of the final CI run ("Saplow CI cost").
    * - R2
      - ``make sim`` failed on a fresh machine (matplotlib and the meas package were

@@ -264,3 +264,11 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    CPU-minutes ("Saplow CI cost"). The settle bench at 3e-4 saved only 6% and stayed at
    1e-4; the sfdr bench was left alone, as its tt figure is 0.15 dB above the stretch
    row.
+10. **The same work took 182.8 CPU-minutes in a second clean-clone run** (29 minutes of
+    wall time, the longest SFDR run 20.4 minutes), against 157.9 in the first. Cause:
+    the CPU time of a run varies by ~15% on this machine, with nothing else running.
+    Fix: every transient deck runs ngspice's KLU solver (KLU has no .noise, so the
+    noise and model benches keep the default). Every row's figure moved by under 0.002
+    of its unit, but for the extracted SFDR at tt (70.148 to 69.982 dB, across the
+    stretch row's 70 dB), and the next run took 145.6 CPU-minutes, the longest SFDR
+    run 13.6 minutes ("Saplow CI cost").
