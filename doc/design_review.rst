@@ -145,9 +145,9 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - SFDR runs only on the extracted core, its fingers merged; whole-circuit records
        shortened; speed options shown against the figure at the row's worst corner;
        the two configurations share the cores. Final clean-clone run of the model
-       and logic step, transient decks on KLU: 145.6 CPU-min, 23 min wall on 8
-       cores, longest simulation 13.6 min; a run of the same work without KLU took
-       157.9 and another 182.8 CPU-min.
+       and logic step, transient decks on KLU and startup at reltol 2e-3: 122.3
+       CPU-min, 19 min wall on 8 cores, longest simulation 12.7 min; two runs before
+       those options took 157.9 and 182.8 CPU-min for the same work.
      - The CPU-by-bench table of the final CI run ("Saplow CI cost").
    * - R2
      - ``make sim`` failed on a fresh machine (matplotlib and the meas package were

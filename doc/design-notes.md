@@ -271,4 +271,7 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     noise and model benches keep the default). Every row's figure moved by under 0.002
     of its unit, but for the extracted SFDR at tt (70.148 to 69.982 dB, across the
     stretch row's 70 dB), and the next run took 145.6 CPU-minutes, the longest SFDR
-    run 13.6 minutes ("Saplow CI cost").
+    run 13.6 minutes. The startup bench then went to reltol 2e-3 (held errors within
+    0.0003 mV, 20% less CPU), and the last run took 122.3 CPU-minutes ("Saplow CI
+    cost"). A step limit of 100 ps in the SFDR deck saved 9% but moved the SFDR at tt by
+    0.94 dB (69.04 against 69.98 dB), so it was not taken.
