@@ -212,8 +212,8 @@ def transistor_runs(folder, temp):
         raise BenchError(f"the lone pair device's gm {dev['gm_dev']:.4g} S is off the "
                          f"core's {op['gm_op']:.4g} S: not biased as in track")
     if not math.isclose(r_fb, ron["r_rfb"], rel_tol=0.02):
-        raise BenchError(f"R_FB by the DC test ({r_fb:.1f}) and in place ({ron['r_rfb']:.1f}) "
-                         f"differ")
+        raise BenchError(f"R_FB from the block run ({r_fb:.1f}) and in place "
+                         f"({ron['r_rfb']:.1f}) differ")
     return dict(
         gm=dev["gm_dev"], gds=dev["gds_dev"], gamma=gamma, f_knee=f_knee, cgd=acv["cgd"],
         r_l=r_l, r_l_dc=r_l_dc, r_fb=r_fb, r_on_in=ron["r_sin"], r_on_fb=ron["r_sfb"],

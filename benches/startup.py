@@ -3,7 +3,6 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, hold_end
 from meas import raw, wave
 
 T_RAMP, TCLK = 0.2e-6, 25e-9
@@ -44,9 +43,11 @@ def ready_time(tran):
 
 
 def held_errors(tran, vdd, dvdd):
-    """Per CLK fall after PD's fall: (time, held error, valid). The held output is read
-    READ_EARLY before its hold ends (or before CLK rises, where TRK keeps the hold on)
-    and compared with the input at the pins at the last sampling edge."""
+    """(index of the CLK fall that launched PD's fall, rows): per CLK fall after it,
+    (index, time, held error, valid). The held output is read READ_EARLY before CLK
+    rises, 1.3 ns or more ahead of the hold's end (ph2 falls after the clock generator's
+    delay), and where TRK keeps the hold on; it is compared with the input at the pins
+    at the last sampling edge."""
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]
@@ -56,21 +57,19 @@ def held_errors(tran, vdd, dvdd):
     sampling = wave.crossings(t, tran["v(xth.ph1e)"], vdd / 2, "fall")
     falls = T_CLK_FALL + TCLK * np.arange(int((t[-1] - T_CLK_FALL) / TCLK) + 1)
     falls = falls[(falls > pd_falls[0]) & (falls + TCLK / 2 < t[-1])]
+    pd_edge = int(round((pd_falls[0] - T_CLK_FALL) / TCLK))
     rows = []
     for fall in falls:
+        index = int(round((fall - T_CLK_FALL) / TCLK))
         edges = sampling[(sampling > pd_falls[0]) & (sampling < fall + TCLK / 4)]
         if not len(edges):
-            rows.append((fall, np.inf, False))
+            rows.append((index, fall, np.inf, False))
             continue
-        try:
-            end = hold_end(tran, vdd, fall - TCLK / 4, TCLK)
-        except HoldError:
-            end = fall + TCLK / 2
-        end = min(end, fall + TCLK / 2)
-        error = wave.value_at(t, vout, end - READ_EARLY) - wave.value_at(t, vin, edges[-1])
+        read = fall + TCLK / 2 - READ_EARLY
+        error = wave.value_at(t, vout, read) - wave.value_at(t, vin, edges[-1])
         valid = wave.value_at(t, tran["v(valid)"], fall + 2e-9) > dvdd / 2
-        rows.append((fall, error, valid))
-    return pd_falls[0], rows
+        rows.append((index, fall, error, valid))
+    return pd_edge, rows
 
 
 def runts(tran, vdd):
@@ -109,18 +108,21 @@ def main():
     ready = ready_time(tran)
     print(f"t_ready_us = {(ready - T_RAMP) * 1e6:.4f}")
 
-    pd_fall, rows = held_errors(tran, vdd, dvdd)
-    run = [r for r in rows if r[0] < T_RUN_END]
-    bad = [i for i, r in enumerate(run) if not abs(r[1]) <= ERR_BAR]
+    # periods from the edge that launched PD's fall to the first sample from which every
+    # held output is within the bar, as saplow_ctrl counts WAKE_PERIODS
+    pd_edge, rows = held_errors(tran, vdd, dvdd)
+    run = [r for r in rows if r[1] < T_RUN_END]
+    bad = [i for i, r in enumerate(run) if not abs(r[2]) <= ERR_BAR]
     if bad and bad[-1] >= len(run) - 4:
         fail("the held output is still off the input by more than 5 mV when the mode first changes")
-    print(f"pd_wake_periods = {bad[-1] + 1 if bad else 0}")
+    first_good = run[bad[-1] + 1][0] if bad else run[0][0]
+    print(f"pd_wake_periods = {first_good - pd_edge}")
 
-    valid = [r for r in rows if r[2]]
+    valid = [r for r in rows if r[3]]
     if len(valid) < 10:
         fail(f"only {len(valid)} samples marked valid")
     print(f"valid_samples = {len(valid)}")
-    print(f"valid_err_mv = {max(abs(r[1]) for r in valid) * 1e3:.4f}")
+    print(f"valid_err_mv = {max(abs(r[2]) for r in valid) * 1e3:.4f}")
     print(f"runt_count = {runts(tran, vdd)}")
     late, latest = late_edges(tran, dvdd)
     print(f"control_edge_latest_ns = {latest * 1e9:.4f}")

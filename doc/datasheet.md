@@ -283,8 +283,8 @@ circuit and are listed in the record as failed runs.
 | Total | | 9686 uW | 1769.1 uW | 125.5 uW | 69.4 uW |
 
 All at tt, on the schematic. Running is the power bench of the CI run, with period
-means over 8 periods. Power-down is the pd_power bench with PD high and the input at
-VCM (`make pd-power`, doc/records/pd_power.txt). With CLK running its figures are means
+means over 8 periods. Power-down is the pd_power bench with PD high, TRK and NR_EN high (saplow_ctrl
+drives NR_EN low in power-down; that case was not run) and the input at VCM (`make pd-power`, doc/records/pd_power.txt). With CLK running its figures are means
 over 8 periods after 0.8 us, with CLK held high an operating point, and with CLK held
 low the mean of 4 periods after 0.2 us of a transient in which CLK falls once.
 
