@@ -32,7 +32,7 @@ Rvalid valid 0 1Meg
 * 1.6988 against 1.9435 and 1.6985 at ss_hot and ss_cold, t_ready and the wake count
 * the same, phase widths within 40 ps, in 20% less CPU time (263 against 329 s at ss_hot)
 .option reltol=2e-3
-* KLU: every figure the same at tt with it and without (t_ready 0.625 us, 7 periods,
+* KLU: every figure the same at tt with it and without (t_ready 0.625 us, the wake count,
 * valid_err_mv 1.7379)
 .option klu
 .tran 100p 1.855u 0 200p

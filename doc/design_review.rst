@@ -145,8 +145,8 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - SFDR runs only on the extracted core, its fingers merged; whole-circuit records
        shortened; speed options shown against the figure at the row's worst corner;
        the two configurations share the cores. Final clean-clone run of the model
-       and logic step, transient decks on KLU and startup at reltol 2e-3: 122.3
-       CPU-min, 19 min wall on 8 cores, longest simulation 12.7 min; two runs before
+       and logic step, transient decks on KLU and startup at reltol 2e-3: 117.3
+       CPU-min, 18 min wall on 8 cores, longest simulation 12.4 min; two runs before
        those options took 157.9 and 182.8 CPU-min for the same work.
      - The CPU-by-bench table of the final CI run ("Saplow CI cost").
    * - R2

@@ -51,8 +51,10 @@ def _record(samples, cycles, coprime, max_order, what):
 def sndr(samples, cycles, full_scale, max_order=9, coprime=True):
     """SNDR and noise floor of N coherent samples holding `cycles` periods.
 
-    Returns dict(sndr_db, floor_dbfs, signal_dbfs) as defined in the module docstring;
-    full_scale is the peak amplitude of a full-scale sine (1.0 for 2 Vppd differential).
+    Returns dict(sndr_db: the tone's power over that of every other bin but DC,
+    floor_dbfs: the mean power of a bin other than DC, the tone and its harmonics, and
+    signal_dbfs: the tone's power), the last two against a full-scale sine of peak
+    amplitude full_scale (1.0 for 2 Vppd differential).
     """
     x, n, s = _record(samples, cycles, coprime, max_order, "sndr")
     if not full_scale > 0:

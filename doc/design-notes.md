@@ -275,3 +275,9 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     0.0003 mV, 20% less CPU), and the last run took 122.3 CPU-minutes ("Saplow CI
     cost"). A step limit of 100 ps in the SFDR deck saved 9% but moved the SFDR at tt by
     0.94 dB (69.04 against 69.98 dB), so it was not taken.
+11. **The wake figure was one period short** of what saplow_ctrl's WAKE_PERIODS counts:
+    the startup post counted from the first CLK fall after PD's fall, while the logic
+    counts from the edge that launches it. Fix: the post counts from that edge (7 to 9
+    periods over the corners, against 40). The same reading showed that the post read
+    every held output 0.1 ns before CLK rises, 1.3 ns or more ahead of the hold's end,
+    so it now says so and no longer searches for the hold's end.
