@@ -1,10 +1,18 @@
+import sys
+
 import numpy as np
 
 from meas import wave
+from meas.start import StartError, check_start
 
 # PH2 and PH2B couple into the outputs through the switch gates from the start of
 # their edges, ~0.3 ns before their 50% points on the slower edges
 READ_EARLY = 0.1e-9
+
+# late track of the third period (CLK high from 50 to 62.5 ns): the clocked circuit's
+# own track state, to which the operating point must agree
+T_START_REF = 60e-9
+SUPPLIES = ("vddcore", "vddota", "vddbias", "vddclk")
 
 
 class HoldError(ValueError):
@@ -48,3 +56,16 @@ def held_outputs(tran, vdd, clk_falls, period):
         edges.append(edge)
         values.append(wave.value_at(t, vout, read_time(tran, vdd, edge, period)))
     return np.array(edges), np.array(values)
+
+
+def start_state(tran, vdd, bench):
+    """Exit with the bench's name unless the run started from the track state (check_start),
+    and print X's common-mode difference from that state."""
+    x_cm = (tran["v(xth.xp)"] + tran["v(xth.xn)"]) / 2
+    currents = {f"i({name})": tran[f"i({name})"] for name in SUPPLIES}
+    try:
+        found = check_start(tran.scale, vdd, tran["v(xth.ph1)"], tran["v(xth.ph2)"], x_cm, currents,
+                            T_START_REF)
+    except StartError as error:
+        sys.exit(f"{bench}: the run did not start from the track state: {error}")
+    print(f"start_x_cm_mv = {found['x_cm'] * 1e3:.2f}")

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time
+from holds import HoldError, read_time, start_state
 from meas import raw, wave
 
 TCLK = 25e-9
@@ -12,6 +12,7 @@ TCLK = 25e-9
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "latch.raw"), "transient")
+    start_state(tran, vdd, "latch")
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]

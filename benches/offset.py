@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, held_outputs
+from holds import HoldError, held_outputs, start_state
 from meas import raw, wave
 
 TCLK = 25e-9
@@ -13,6 +13,7 @@ SAMPLES = (62.55e-9, 87.55e-9)  # CLK falling edges that are read
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
+    start_state(tran, vdd, "offset")
     t = tran.scale
     x_diff = tran["v(xth.xp)"] - tran["v(xth.xn)"]
     try:

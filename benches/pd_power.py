@@ -47,6 +47,11 @@ def main():
     oplog.check_bench("pd_power", folder)
 
     point = raw.find(os.path.join(folder, "pd_high.raw"), "op")
+    # power-down has no track voltage or running currents to compare: the phases alone
+    # show the clock generator's latches in the track state that CLK high gives
+    ph1, ph2 = float(point["v(xth.ph1)"][0]), float(point["v(xth.ph2)"][0])
+    if ph1 < 0.9 * vdd or ph2 > 0.1 * vdd:
+        sys.exit(f"pd_power: the operating point is not in track (ph1 {ph1:.3f} V, ph2 {ph2:.3f} V)")
     high = {block: -float(point[f"i({source})"][0]) for block, source in BLOCKS.items()}
     running = means(os.path.join(folder, "pd_run.raw"), T0_RUN, PERIODS_RUN, vdd, dvdd)
     low = means(os.path.join(folder, "pd_low.raw"), T0_LOW, PERIODS_LOW, vdd, dvdd)

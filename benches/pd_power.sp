@@ -8,13 +8,14 @@ Vtrk trks 0 {dvdd}
 Vpd pds 0 {dvdd}
 Vnren nrens 0 {dvdd}
 
-.save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(dvdd) v(clk)
+.save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(dvdd) v(clk) v(xth.ph1)
++ v(xth.ph2)
 .control
 set num_threads=1
 
 * CLK stopped high: the PULSE's DC value
 op
-write pd_high.raw i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd)
+write pd_high.raw i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(xth.ph1) v(xth.ph2)
 let vclkhigh = v(dvdd)
 set clkhigh = $&vclkhigh
 

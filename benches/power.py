@@ -2,6 +2,7 @@ import os
 
 import numpy as np
 
+from holds import start_state
 from meas import raw, wave
 
 T0, TCLK, PERIODS = 100e-9, 25e-9, 8
@@ -12,6 +13,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
     tran = raw.find(os.path.join(folder, "power.raw"), "transient")
+    start_state(tran, vdd, "power")
     t = tran.scale
     total = 0.0
     for block, source in BLOCKS.items():

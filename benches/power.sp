@@ -8,7 +8,8 @@ Vtrk trks 0 {dvdd}
 Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
-.save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd)
+.save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(xth.ph1) v(xth.ph2) v(xth.xp)
++ v(xth.xn)
 * reltol 1e-3: p_mw 9.6864 against 9.6761 mW at 1e-4 (tt, the row's corner), in about
 * half the CPU time (2.2 against ~4.2 min)
 .option reltol=1e-3
@@ -17,6 +18,7 @@ Vnren nrens 0 {dvdd}
 .tran 10p 300n 0 50p
 .control
 run
-write power.raw i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd)
+write power.raw i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(xth.ph1) v(xth.ph2)
++ v(xth.xp) v(xth.xn)
 .endc
 .end

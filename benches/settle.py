@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, sampling_edge
+from holds import HoldError, sampling_edge, start_state
 from meas import raw, settle, wave
 
 T_SAMPLE = 87.55e-9  # the CLK falling edge whose sample is judged
@@ -13,6 +13,7 @@ TCLK = 25e-9
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "settle.raw"), "transient")
+    start_state(tran, vdd, "settle")
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
     try:

@@ -9,6 +9,7 @@ Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
 .save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e) v(xth.xp) v(xth.xn)
++ v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * run length: five samples at -FS and 240 ns gave 8.4777 ns at ss_cold, the worst
 * corner, against 8.4723 ns
 * KLU: t_settle_ns 8.4723 at ss_cold with it and without (6.9657 against 6.9655 at tt,
@@ -17,6 +18,7 @@ Vnren nrens 0 {dvdd}
 .tran 10p 190n 0 20p
 .control
 run
-write settle.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e) v(xth.xp) v(xth.xn)
+write settle.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph1e) v(xth.xp)
++ v(xth.xn) v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .endc
 .end

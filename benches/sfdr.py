@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, held_outputs
+from holds import HoldError, held_outputs, start_state
 from meas import raw, spectrum, wave
 
 FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
@@ -12,6 +12,7 @@ FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "sfdr.raw"), "transient")
+    start_state(tran, vdd, "sfdr")
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     try:

@@ -52,3 +52,9 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 .nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)=2.34 v(xth.vbpc)=1.91 v(ibias)=1.4
 .nodeset v(xth.ph1)={vdd} v(xth.ph1b)=0 v(xth.ph1e)={vdd} v(xth.ph1eb)=0 v(xth.ph1r)=0
 + v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3
+* With CLK high the TRK and NR_EN latches are closed, so the operating point is
+* bistable: gmin stepping left 1 of 4 mismatch seeds at ss_hot in the hold state (PH2
+* high, X floating) and 2 with no solution. Both latches are held at 1 (TRK and NR_EN
+* high, as every bench starts) while the operating point is found, and released at
+* t = 0; the posts check the state the run starts from (holds.start_state).
+.ic v(xth.xclk.trkl)={vdd*vs0} v(xth.xclk.nrl)={vdd*vs0}

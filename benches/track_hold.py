@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time, sampling_edge
+from holds import HoldError, read_time, sampling_edge, start_state
 from meas import raw, wave
 
 TCLK = 25e-9
@@ -13,6 +13,7 @@ SAMPLES = [137.55e-9 + 25e-9 * j for j in range(8)]  # CLK falling edges that ar
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "track_hold.raw"), "transient")
+    start_state(tran, vdd, "track_hold")
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]
