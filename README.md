@@ -60,7 +60,7 @@ Ports of `saplow_th`:
 | IBIAS | in | 20 uA | reference current into the pin |
 | CLK | in | DVDD | 40 MHz; high = track, the sample is taken when CLK falls |
 | TRK | in | DVDD | 0 holds from the next cycle on; latched while CLK is low |
-| NR_EN | in | DVDD | 0 keeps S_BY closed through track (plain auto-zero sampling); latched while CLK is low |
+| NR_EN | in | DVDD | 0 keeps S_BY closed through track (plain auto-zero sampling); latched while PH2 is high |
 | PD | in | DVDD | 1 turns every bias current off |
 
 At the sampling edge ph1e opens S_FB first, then ph1 opens S_IN: bottom-plate sampling.
@@ -125,7 +125,7 @@ Results of CI's clean-clone run of commit cd336ac (2026-12-21, 8 cores, HOME uns
 | `ctrl_valid_err` | saplow_ctrl in the run: held output against the input at its sampling edge, every sample marked valid (the function row's bar) | at most 5 mV | 1.6411 | 1.731 | 1.9438 | ss_hot | schematic | met |
 | `ctrl_pd_wake` | saplow_ctrl in the run: periods from PD's fall until every held output is within 5 mV (saplow_ctrl's WAKE_PERIODS) | at most 40 periods | 7 | 8 | 9 | ss_hot | schematic | met |
 | `ctrl_runts` | saplow_ctrl in the run: phase pulses shorter than their least width (ph1, ph1e, ph2 8 ns; ph1r 2 ns) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
-| `ctrl_edges` | saplow_ctrl in the run: TRK, NR_EN and PD edges at the pins later than 8.5 ns after a CLK fall (the clock generator latches TRK and NR_EN while CLK is low) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `ctrl_edges` | saplow_ctrl in the run: TRK, NR_EN and PD edges at the pins later than 8.5 ns after a CLK fall (the clock generator latches TRK while CLK is low and NR_EN while PH2 is high) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
 | `noise_ratio` | Sampled track-phase noise power over 2kT/Cs at the same temperature, extracted core (estimate from .noise) | at most 0.7 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met |
 | `noise_ratio_stretch` | Stretch: noise ratio, extracted core | at most 0.55 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met (stretch) |
 | `sfdr` | SFDR, 2 Vppd at 9.375 MHz, 40 MS/s, 64-point coherent record, extracted core in the whole circuit | at least 60 dB | 63.598 | 69.982 | 69.982 | ss_cold | extracted | met |
@@ -271,7 +271,8 @@ doc/notes/model.md.
 
 `rtl/saplow_ctrl.sv` drives TRK, NR_EN and PD of the analog top and tells the ADC which
 samples it may use. Every output leaves a register on CLK's falling edge, the sampling
-edge, so the clock generator's latches take each setting while CLK is low.
+edge, so the clock generator's latches take each setting in time: TRK while CLK is low,
+NR_EN while PH2 is high.
 
 | mode | Name | trk | nr_en | pd | sample_valid |
 |---|---|---|---|---|---|

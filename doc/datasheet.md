@@ -186,7 +186,7 @@ Results of CI's clean-clone run of commit cd336ac (2026-12-21, 8 cores, HOME uns
 | `ctrl_valid_err` | saplow_ctrl in the run: held output against the input at its sampling edge, every sample marked valid (the function row's bar) | at most 5 mV | 1.6411 | 1.731 | 1.9438 | ss_hot | schematic | met |
 | `ctrl_pd_wake` | saplow_ctrl in the run: periods from PD's fall until every held output is within 5 mV (saplow_ctrl's WAKE_PERIODS) | at most 40 periods | 7 | 8 | 9 | ss_hot | schematic | met |
 | `ctrl_runts` | saplow_ctrl in the run: phase pulses shorter than their least width (ph1, ph1e, ph2 8 ns; ph1r 2 ns) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
-| `ctrl_edges` | saplow_ctrl in the run: TRK, NR_EN and PD edges at the pins later than 8.5 ns after a CLK fall (the clock generator latches TRK and NR_EN while CLK is low) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
+| `ctrl_edges` | saplow_ctrl in the run: TRK, NR_EN and PD edges at the pins later than 8.5 ns after a CLK fall (the clock generator latches TRK while CLK is low and NR_EN while PH2 is high) | at most 0 | 0 | 0 | 0 | tt | schematic | met |
 | `noise_ratio` | Sampled track-phase noise power over 2kT/Cs at the same temperature, extracted core (estimate from .noise) | at most 0.7 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met |
 | `noise_ratio_stretch` | Stretch: noise ratio, extracted core | at most 0.55 | 0.4734 | 0.5033 | 0.522 | ff_cold | extracted | met (stretch) |
 | `sfdr` | SFDR, 2 Vppd at 9.375 MHz, 40 MS/s, 64-point coherent record, extracted core in the whole circuit | at least 60 dB | 63.598 | 69.982 | 69.982 | ss_cold | extracted | met |
@@ -367,8 +367,10 @@ capacitance for their gm, which loads X and sets the ratio above. The phase line
 1.0 mW. CLK and the control inputs come at DVDD (1.2 V) and are level-shifted once.
 
 **Swing.** The full scale is 2 Vppd, each input at VCM +- 0.5 V. The SFDR rows use a
-2 Vppd sine, the settling row a step from -FS to +FS (2 V differential), and the
-function rows 8 DC levels from -0.9 to +0.9 V differential. The reference document
+2 Vppd sine, and the settling row an input step from -FS to +FS (2 V differential).
+S_OR resets the outputs before every hold, so the held output steps from 0 to +1 V
+(+FS) in that run. The function rows use 8 DC levels from -0.9 to +0.9 V
+differential. The reference document
 gives neither its supply nor its full scale. With 2 Vppd, the total input-referred
 noise of 188.6 uV (worst, 85 C) is 71.5 dB below a full-scale sine (derived from the
 total_noise row, not simulated as a spectrum).
