@@ -130,6 +130,29 @@ The whole-circuit benches put these conditions around saplow_th
 (`benches/th_fixture.spice`), with each block's supply from its own source so that its
 current can be read. The block benches load each block with its next stage.
 
+### Device ratings
+
+Every device is a thick-oxide sg13_hv MOS, and every node lies between VSS and VDD in
+DC: there is no bootstrap, charge pump or negative rail. The largest |VGS|, |VDS| and
+|VDB| are therefore VDD itself, 3.6 V at the top of the supply range, on the switch
+gates, the clock drivers and the logic. Overshoot beyond the rails by capacitive
+coupling was not measured. The kit's process specification (SG13G2 Process
+Specification, Rev. 1.2, sections 2.4 and 2.5) gives:
+
+| Rating | HV NMOS | HV PMOS | Design at 3.6 V |
+|---|---|---|---|
+| Drain-source breakdown, 10 x 0.45 um (NMOS), 10 x 0.4 um (PMOS) | >= 5.3 V | >= 5.3 V | 3.6 V |
+| Well junction breakdown | 12 V | 12 V | 3.6 V |
+| Gate-source voltage, maximum at 27 C | 3.3 V for L >= 0.6 um | 3.3 V for L >= 0.5 um | 3.6 V, L from 0.45 um (NMOS) and 0.40 um (PMOS) |
+
+The breakdown ratings leave room. The gate-source rating does not: the specification's
+supply range takes every switch and logic gate 0.3 V above the stated maximum, on
+devices shorter than the lengths it is stated for. The document gives no lifetime or
+temperature derating, so we can't say how much gate-oxide life this costs. The model
+cards' SOA values (VDS_MAX 3.0 V, VDB_MAX 1.6 V, with SWSOA = 0 and a comment giving
+3.3 V as the maximum drain-source voltage) disagree with the process specification and
+are not used.
+
 ## Electrical characteristics
 
 The table holds every row of the sign-off configurations: the specification's rows and

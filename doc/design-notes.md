@@ -281,3 +281,28 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     periods over the corners, against 40). The same reading showed that the post read
     every held output 0.1 ns before CLK rises, 1.3 ns or more ahead of the hold's end,
     so it now says so and no longer searches for the hold's end.
+
+## Margins before the rest is drawn
+
+1. **A whole-circuit run started in the hold state without a word.** With CLK high the
+   clock generator's TRK and NR_EN latches are closed, so the whole circuit has two
+   operating points. Gmin stepping found the one with TRK latched low (PH2 high, PH1
+   low, X floating near 0 V, the OTA off) for mismatch seed 2 at ss_hot, and the offset
+   bench read -4.05 mV from it; seeds 3, 4, 6, 8 and 10 found no solution at all.
+   Nothing in ngspice's log tells this apart from a good start, and it is not the
+   transient fallback that meas.oplog catches. Nodesets on the phases, and then on the
+   latches' outputs, changed nothing. Fix: the fixture holds both latches at 1 with
+   `.ic` while the operating point is found (TRK and NR_EN are high at the start of
+   every bench that starts from one), which gives each of the ten seeds at ss_hot a
+   solution by dynamic gmin stepping and releases the latches at t = 0 (offset bench,
+   ss_hot, 10 seeds: every run started in track, X's common mode 21-25 mV below its
+   clocked value, as at tt). Every
+   whole-circuit post now checks the state its run starts from against the state two
+   periods later, at the same point of track (meas.start): ph1 high, ph2 low, X's
+   common mode within 0.1 V and each supply current within 10% (or 20 uA). The run
+   with the TRK latch held at 0, X at 0.16 V and the outputs at 0 V instead (planted
+   fault start_hold_state) fails on it; without the check, its track_hold post read a
+   held error of 70 mV at tt. Holding the
+   phases themselves, or the non-overlap latch's nodes, also found solutions but put
+   the clamps' currents into the clock generator's operating point (7 uA against
+   30 uA at ss_hot), which the current check then failed.
