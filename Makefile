@@ -10,7 +10,7 @@ CORNERS     := tt,ss_hot,ss_cold,ff_cold
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins datasheet-plots clean
+.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins extracted-offset pair-form extracted-prelayout datasheet-plots clean
 
 test: pytest signoff
 
@@ -88,6 +88,42 @@ mismatch-offset: $(DEPS) tools
 	( $(SIGNOFF) sim $(CONFIG) offset --corner $(CORNERS) --samples 10; status=$$?; \
 	  $(PYTHON) tools/offset_table.py build/signoff/saplow.sim.offset/spec/offset || status=1; exit $$status ) \
 	  $(call RECORD,doc/records/mismatch_offset.txt)
+
+# zero-input offset on the extracted core (the pair as its 32 drawn fingers), 10 mismatch
+# seeds, two simulations at a time
+extracted-offset: $(DEPS) layout
+	( $(SIGNOFF) sim $(CORE_CONFIG) offset --corner $(CORNERS) --samples 10 -j 2; status=$$?; \
+	  $(PYTHON) tools/offset_table.py build/signoff/saplow_core.sim.offset/spec/offset || status=1; exit $$status ) \
+	  $(call RECORD,doc/records/extracted_offset.txt)
+
+# the pair's model forms: one side as ng=16 and as 16 fingers (pair_form, schematic
+# voltages), a drawn finger and row extracted against their schematic (pair_device), and
+# track_noise on the extracted core as signoff runs it and, at tt, with every finger
+# merged, the pair's too
+PAIR_CONFIG := benches/pair_device.toml
+ALL_MERGED  := build/extracted/saplow_core_all_merged.spice
+pair-form: $(DEPS) layout
+	( $(SIGNOFF) sim $(CONFIG) pair_form --corner $(CORNERS) -j 2 && \
+	  for log in build/signoff/saplow.sim.pair_form/spec/pair_form/*/post.log; do echo "== $$log"; cat $$log; done && \
+	  $(PYTHON_EXE) layout/pair_device.py build/layout && \
+	  $(SIGNOFF) extract $(PAIR_CONFIG) pair_dev1 pair_dev16 && \
+	  $(SIGNOFF) sim $(PAIR_CONFIG) pair_device --corner tt && \
+	  $(SIGNOFF) sim $(PAIR_CONFIG) pair_device --corner tt --schematic && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) track_noise --corner $(CORNERS) -j 2 && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice $(ALL_MERGED) && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) track_noise --corner tt -D merged=$(ALL_MERGED) ) \
+	  $(call RECORD,doc/records/pair_form.txt)
+
+# the extracted rows with every device at pre_layout=1: Magic's deck does not supply the
+# gate overlap and fringe that pre_layout=0 takes out of the model ("The pair's model form
+# and offset", second section)
+PL1_MERGED := build/extracted/saplow_core_merged_pl1.spice
+extracted-prelayout: $(DEPS) layout
+	( sed 's/pre_layout=0/pre_layout=1/' build/extracted/saplow_core_merged.spice > $(PL1_MERGED) && \
+	  test $$(grep -c 'pre_layout=1' $(PL1_MERGED)) -eq $$(grep -c 'pre_layout=0' build/extracted/saplow_core_merged.spice) && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) track_noise --corner $(CORNERS) -D merged=$(PL1_MERGED) -j 2 && \
+	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold -D merged=$(PL1_MERGED) -j 2 ) \
+	  $(call RECORD,doc/records/extracted_prelayout.txt)
 
 # margins on the extracted core
 extracted-margins: $(DEPS) layout

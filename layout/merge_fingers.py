@@ -25,9 +25,10 @@ def parameters(text):
     return found
 
 
-# KEPT_GATE fingers stay single: for the pair, the kit's multi-finger model has ~12%
-# less gate capacitance and several times the gate resistance of its fingers in
-# parallel, which moved the noise ratio from 0.503 to 0.552 at tt
+# KEPT_GATE fingers stay single: the kit's wrapper adds its 35 Ohm gate resistance rgo
+# once a device, so the pair as one ng=16 device has 37.4 Ohm of gate resistance against
+# 4.5 Ohm for its 16 drawn fingers (at pre_layout=0 nothing else differs), which moved
+# the noise ratio from 0.503 to 0.552 at tt ("The pair's model form and offset")
 def merge(lines, kept=()):
     """The netlist's lines with parallel fingers merged: (lines, fingers in, devices out).
 
