@@ -69,7 +69,7 @@ def main():
         f = spec.scale.real
         s_hi = float(np.exp(np.interp(np.log(F_WHITE), np.log(f), np.log(s_id))))
         s_mid = float(np.exp(np.interp(np.log(F_MID), np.log(f), np.log(s_id))))
-        if not 0 < gm and cgs > 0 and cgd > 0:
+        if not (gm > 0 and cgs > 0 and cgd > 0):
             fail(f"{form}: gm {gm:.4g} S, Cgs {cgs:.4g} F or Cgd {cgd:.4g} F is not positive")
         print(f"{form}_id_ua = {ids * n * 1e6:.2f}")
         print(f"{form}_gm_ms = {gm * 1e3:.4f}")

@@ -192,22 +192,27 @@ ota_gain_cm_high), so R_L stays as it is.
 
 ## Output offset under mismatch
 
-The held output for a zero input (`make mismatch-offset`: the offset bench, four
-periods of the whole circuit, on the schematic with the 10 fixed mismatch seeds at each
-corner; `doc/records/mismatch_offset.txt`, this step's run). No row bounds it; the
-specification has none, and nothing is trimmed.
+The held output for a zero input (the offset bench, four periods of the whole circuit)
+with the 10 fixed mismatch seeds at each corner: on the schematic (`make
+mismatch-offset`, `doc/records/mismatch_offset.txt`) and with the extracted core, the
+pair as its 32 drawn fingers (`make extracted-offset`, `doc/records/extracted_offset.txt`).
+No row bounds it; the specification has none, and nothing is trimmed.
 
-| Corner | Seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) |
-|---|---|---|---|---|
-| tt | 10 | 2.27 | 7.13 | 4.25 |
-| ss_hot | 5 | -0.66 | 5.85 | 3.61 |
-| ss_cold | 10 | 2.05 | 5.27 | 3.18 |
-| ff_cold | 10 | 2.77 | 9.18 | 5.26 |
+| Corner | Schematic: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) | Extracted: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 2.27 | 7.13 | 4.25 | 10 | -4.00 | 4.03 | 1.68 |
+| ss_hot | 5 | -0.66 | 5.85 | 3.61 | 8 | 3.34 | 6.18 | 1.61 |
+| ss_cold | 10 | 2.05 | 5.27 | 3.18 | 10 | -3.09 | 3.44 | 1.47 |
+| ff_cold | 10 | 2.77 | 9.18 | 5.26 | 9 | -4.09 | 3.66 | 2.05 |
 
-Most of it is the preamp's own offset, which the track loop leaves on X and the hold
-multiplies by about 1 + Cp/Cs: its pair is at the minimum length, where the kit's
-mismatch is largest (design notes, "Corners, crossings, the drawn core and CI's cost", entry 7). At ss_hot five of the seeds found no operating
-point for the whole circuit; the record lists them as failed runs.
+Most of the schematic's is the preamp's own offset, which the track loop leaves on X and
+the hold multiplies by about 1 + Cp/Cs. The kit draws its 3 nm length mismatch once an
+instance, not scaled by area, and at the pair's 0.45 um it moves the current by
+1.1 mV/nm at the gate: the schematic's pair, one ng=16 device a side, carries it whole;
+the drawn pair's 16 separate fingers a side average it, which leaves X's offset near the
+1.5 mV that the area-scaled draws alone give ("The pair's model form and offset", last
+section). Some seeds found no operating point for the whole circuit (schematic: five at
+ss_hot; extracted: two at ss_hot, one at ff_cold); the records list them as failed runs.
 
 ## Crossings
 
@@ -339,8 +344,10 @@ the analog top and the other blocks as schematics.
 More make targets, each recorded in `doc/records/`: `make ron-sweep` (S_IN's
 on-resistance over VCM +- 0.5 V), `make crossings`, `make mismatch-offset`,
 `make extracted-margins`, `make pd-power` (supply power in power-down, CLK running and
-stopped) and `make ctrl-cases`. `make layout` writes the GDS into `build/` and the
-layout's PNG. After `make test`, `make datasheet` writes the results table into this
+stopped), `make ctrl-cases`, `make extracted-offset`, `make pair-form` (the pair's model
+forms, and a drawn finger and row extracted against their schematic) and `make
+extracted-prelayout` (the extracted rows with every device at `pre_layout=1`).
+`make layout` writes the GDS into `build/` and the layout's PNG. After `make test`, `make datasheet` writes the results table into this
 README and the datasheet (`doc/datasheet.md`), and `make datasheet-plots` its plots.
 
 The control logic needs Icarus Verilog (with ngspice's d_cosim library `ivlng`), Yosys

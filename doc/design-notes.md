@@ -281,3 +281,33 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     periods over the corners, against 40). The same reading showed that the post read
     every held output 0.1 ns before CLK rises, 1.3 ns or more ahead of the hold's end,
     so it now says so and no longer searches for the hold's end.
+
+## Margins before the rest is drawn
+
+- **The merged pair's higher noise ratio (0.552 against 0.503, extracted, tt) was put
+  down to gate capacitance; it is the gate resistance.** At pre_layout=0, the
+  extraction's, one ng=16 device and its 16 fingers differ only there: the kit's
+  wrapper adds its rgo of 35 Ohm once a device, 37.4 Ohm a side against 4.5 Ohm for the
+  fingers in parallel (pair_form, make pair-form). The ~12% of gate capacitance is a
+  pre_layout=1 effect: the card's cfrw/ng leaves an ng-finger device one finger's
+  fringe. Fix: none needed; the pair's fingers stay single, which matches the drawn
+  pair (each finger with its own contact and gate edges), and merge_fingers.py's comment
+  now names the cause ("The pair's model form and offset").
+- **The extraction lacks the gate overlap and fringe that pre_layout=0 takes out of the
+  model.** A drawn pair finger extracts Cgd 2.24 fF against 3.68 fF at pre_layout=1, a
+  drawn 16-finger row 36.4 fF against 58.9 fF (pair_device, make pair-form); Magic adds
+  only wire-to-wire coupling. With every extracted device at pre_layout=1 the noise ratio
+  rises by 0.013-0.023 (0.5446 at ff_cold, stretch row 0.55) and the SFDR falls to 64.81
+  dB at tt and 61.36 dB at ss_cold (69.98 and 63.60 at pre_layout=0; make
+  extracted-prelayout). Fix: not in this step; the own check is make
+  extracted-prelayout, and a 'tool:' row is proposed to the lead.
+- **X's offset is 3.2-5.3 mV sigma on the schematic, where the pair's comment says
+  ~1 mV.** Cause: the kit's 3 nm length draw is one an instance and moves a 0.45 um
+  finger's current by 1.1 mV/nm at the gate; one ng=16 device a side carries it whole
+  (3.2 mV a side at tt), 16 separate fingers average it. The extracted core, the pair as
+  its 32 drawn fingers, gives 1.5-2.1 mV sigma on X (make extracted-offset), as the area
+  law predicts. Fix: none in the layout; the schematic's pair as 16 instances a side
+  would give the schematic the drawn pair's offset (its file is changed apart).
+- **Extracted core under mismatch: ss_hot seeds 2 and 6 and ff_cold seed 2 find no
+  whole-circuit operating point** (make extracted-offset), as five ss_hot seeds do on
+  the schematic. Not fixed here: the fixture's start-up state is mended apart.
