@@ -64,7 +64,9 @@ digits at every corner; the gate resistance is 37.35 Ohm (ng=16) and 4.54 Ohm
 
 The kit's wrapper (`sg13_hv_nmos` in sg13g2_moshv_mod.lib) hands ng to PSP as nf, and PSP
 computes one finger of width w/ng and multiplies it by nf. So drain current, gm, gds, the
-channel noise and the intrinsic charges are the same in both forms. Two terms are not:
+channel noise and the intrinsic charges are the same in both forms. Two terms are not,
+gate resistance and outer fringe; the two readings after them follow from the first or
+stay open:
 
 - **Gate resistance.** The model card gives rshg = 20 Ohm/sq, rint and rgo = 35 Ohm, and
   the wrapper fixes ngcon = 2. PSP adds rgo once a device: one ng=16 device has
@@ -103,12 +105,12 @@ nothing changes there. The schematic's ng=16 pair (ip/preamp.spice) is the other
 One term neither form gets right: the drawn gates are contacted at one end (the poly bar
 faces the channel between the rows), and the wrapper fixes ngcon = 2. One-end contact
 gives rshg*w_f/(3 L) = 148 Ohm a finger in place of 37, about 11.5 Ohm a side with the
-fingers in parallel against the model's 4.5. A scratch run with 6.9 Ohm (noisy) in series with each side's 16
-gates of the extracted core, the one-end contact's difference, gave a noise ratio of
-0.5108 at tt against 0.5033 (`signoff sim signoff/saplow_core.toml track_noise --corner
-tt -D merged=` a copy of the merged netlist with the resistors added; not in a make
-target). The contact's own resistance is not in the kit's card apart from rgo, so this
-is an estimate.
+fingers in parallel against the model's 4.5. A scratch run with 6.9 Ohm (noisy) in
+series with each side's 16 gates of the extracted core, the one-end contact's
+difference, gave a noise ratio of 0.5108 at tt against 0.5033 (`signoff sim
+signoff/saplow_core.toml track_noise --corner tt -D merged=` a copy of the merged
+netlist with the resistors added; not in a make target). The contact's own resistance is
+not in the kit's card apart from rgo, so this is an estimate.
 
 ## What the extraction supplies
 
@@ -132,7 +134,7 @@ Magic's netlist of the finger holds 0.19 fF from the gate to each of source and 
 gate ends), against 26 fF a side removed from 16 fingers. Magic extracts wire-to-wire
 capacitance; the gate's edge over the diffusion is the device's, and its deck adds
 nothing for it. So the extraction lacks about 22 fF of Cgs and of Cgd a side of the
-pair, and the same per finger on every other device of the core.
+pair, and in proportion to width on every other device of the core.
 
 Pending row for the lead (not added here; the rows still pass):
 
@@ -151,8 +153,8 @@ make extracted-prelayout: the merged extracted netlist (the pair's fingers singl
 | ff_cold | 0.5220 | 0.5446 | | not run |
 
 The pre_layout=0 noise ratios are make pair-form's (the same as CI's); the pre_layout=0
-SFDR figures are CI's run of cd336ac. Both rows are still met at pre_layout=1, but with
-less room: the noise ratio at ff_cold is 0.005 under the 0.55 stretch row, and the SFDR
+SFDR figures are CI's run of cd336ac. Both rows are still met at pre_layout=1 where
+run, with less room: the noise ratio at ff_cold is 0.005 under the 0.55 stretch row, and the SFDR
 at ss_cold 1.36 dB over the 60 dB row (3.6 dB at pre_layout=0). The SFDR's worst spur
 stays the third harmonic (-64.8 dBc at tt, -61.4 dBc at ss_cold). A likely cause, not
 run apart: at pre_layout=1 a 10u/0.4u PMOS has 38% more gate capacitance when on (15.8
