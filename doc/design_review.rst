@@ -199,3 +199,24 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
        effect, each noiseless DC path its reason, beside its line; the comparison of
        every file with comments and docstrings removed showed no other change.
      - Reading the benches.
+   * - M1
+     - The extracted noise ratio depends on the pair's model form (0.503 as single
+       fingers, 0.552 merged), and every extracted device is at pre_layout=0, whose
+       gate overlap and fringe Magic's extraction was not shown to supply.
+     - medium
+     - The pair stays as its 16 single fingers a side, which match the drawn pair (the
+       ng=16 form takes the kit's rgo of 35 Ohm once a device: 37.4 against 4.5 Ohm).
+       Magic supplies ~11% of the removed overlap and fringe (pair finger Cgd 2.24
+       against 3.68 fF at pre_layout=1); a 'tool:' row is proposed, and the extracted
+       rows are rerun at pre_layout=1 as the own check: noise ratio 0.487-0.545, SFDR
+       64.81 dB (tt) and 61.36 dB (ss_cold).
+     - make pair-form (pair_form at the four corners, pair_device extracted and
+       schematic, track_noise in both forms); make extracted-prelayout.
+   * - M2
+     - The pair's comment claims ~1 mV sigma(Vos); X's offset is 3.2-5.3 mV sigma.
+     - low
+     - Cause: the kit's 3 nm length draw is one an instance (1.1 mV/nm at the gate at
+       L = 0.45 um): one ng=16 device a side carries it whole. The drawn pair's 32
+       fingers average it: X's offset 1.5-2.1 mV sigma on the extracted core. The
+       schematic's comment is corrected apart.
+     - make extracted-offset beside make mismatch-offset (10 seeds at four corners).
