@@ -100,7 +100,10 @@ device's access resistance on all 16 fingers and gives them one finger's fringe.
 Signoff keeps the pair's fingers single today (`layout/merge_fingers.py XP XN`), so
 nothing changes there. The schematic's ng=16 pair (ip/preamp.spice) is the other form:
 18 fF less Cgs and Cgd a side and 33 Ohm more gate resistance than its drawn fingers at
-`pre_layout=1`.
+`pre_layout=1`. Written as 16 instances a side (scratch copy of the project, the same
+pair with the drawn junctions, `signoff sim signoff/saplow.toml track_noise`), the
+schematic's noise ratio is 0.4813 (tt), 0.4739 (ss_hot), 0.4508 (ss_cold) and 0.4996
+(ff_cold), against 0.5198, 0.5119, 0.4965 and 0.5396 with ng=16 (CI, cd336ac).
 
 One term neither form gets right: the drawn gates are contacted at one end (the poly bar
 faces the channel between the rows), and the wrapper fixes ngcon = 2. One-end contact
@@ -175,6 +178,7 @@ At tt, track_noise (estimate from .noise):
 | Pair form | Gate resistance a side | Cgd a side | noise_ratio | Run |
 |---|---|---|---|---|
 | Schematic: ng=16, pre_layout=1, estimated wire loads | 37.4 Ohm | 40.8 fF | 0.5198 | CI, cd336ac (schematic) |
+| Schematic: 16 instances a side, pre_layout=1, estimated wire loads | 4.5 Ohm | 58.9 fF | 0.4813 | scratch copy, above |
 | Extracted, every finger merged (ng=16), pre_layout=0 | 37.4 Ohm | 32.8 fF + Magic's | 0.5522 | make pair-form |
 | Extracted, the pair's fingers single, pre_layout=0 (signed off) | 4.5 Ohm | 32.8 fF + Magic's | 0.5033 | make pair-form |
 | Extracted, the pair's fingers single, pre_layout=0, one-end gate contact (+6.9 Ohm) | 11.4 Ohm | 32.8 fF + Magic's | 0.5108 | scratch, above |
@@ -254,4 +258,7 @@ fingers merged but the pair's, inside the analog top, the other blocks as schema
 - A seed number draws different values in the two netlists (their instances differ), so
   the two columns compare as statistics, not seed by seed.
 
-Not run: the offset with the schematic's pair written as 16 instances a side.
+The schematic with its pair written as 16 instances a side (10u/0.45u each, the drawn
+junctions; a scratch copy of the project, `signoff sim signoff/saplow.toml offset
+--corner tt --samples 10`): X's offset 1.44 mV sigma, the held output 4.79 mV sigma,
+mean -0.23 mV (10 seeds, tt). Its other corners were not run.
