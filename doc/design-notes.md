@@ -296,13 +296,41 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    every bench that starts from one), which gives each of the ten seeds at ss_hot a
    solution by dynamic gmin stepping and releases the latches at t = 0 (offset bench,
    ss_hot, 10 seeds: every run started in track, X's common mode 21-25 mV below its
-   clocked value, as at tt). Every
-   whole-circuit post now checks the state its run starts from against the state two
-   periods later, at the same point of track (meas.start): ph1 high, ph2 low, X's
-   common mode within 0.1 V and each supply current within 10% (or 20 uA). The run
-   with the TRK latch held at 0, X at 0.16 V and the outputs at 0 V instead (planted
-   fault start_hold_state) fails on it; without the check, its track_hold post read a
-   held error of 70 mV at tt. Holding the
-   phases themselves, or the non-overlap latch's nodes, also found solutions but put
-   the clamps' currents into the clock generator's operating point (7 uA against
-   30 uA at ss_hot), which the current check then failed.
+   clocked value, as at tt). Every whole-circuit post now checks the state its run
+   starts from against the state two periods later, at the same point of track
+   (meas.start): ph1 high, ph2 low, X's common mode within 0.1 V and each supply
+   current within 10% (or 20 uA). The run with the TRK latch held at 0, X at 0.16 V and
+   the outputs at 0 V instead (planted fault start_hold_state) fails on it; without the
+   check, its track_hold post read a held error of 70 mV at tt. Holding the phases
+   themselves, or the non-overlap latch's nodes, also found solutions but put the
+   clamps' currents into the clock generator's operating point (7 uA against 30 uA at
+   ss_hot), which the current check then failed.
+2. **The merged pair's higher noise ratio (0.552 against 0.503, extracted, tt) was put
+   down to gate capacitance; it is the gate resistance.** At pre_layout=0, the
+   extraction's, one ng=16 device and its 16 fingers differ only there: the kit's
+   wrapper adds its rgo of 35 Ohm once a device, 37.4 Ohm a side against 4.5 Ohm for the
+   fingers in parallel (pair_form, make pair-form). The ~12% of gate capacitance is a
+   pre_layout=1 effect: the card's cfrw/ng leaves an ng-finger device one finger's
+   fringe. Fix: none needed; the pair's fingers stay single, which matches the drawn
+   pair (each finger with its own contact and gate edges), and merge_fingers.py's comment
+   now names the cause ("The pair's model form and offset").
+3. **The extraction lacks the gate overlap and fringe that pre_layout=0 takes out of the
+   model.** A drawn pair finger extracts Cgd 2.24 fF against 3.68 fF at pre_layout=1, a
+   drawn 16-finger row 36.4 fF against 58.9 fF (pair_device, make pair-form); Magic adds
+   only wire-to-wire coupling. With every extracted device at pre_layout=1 the noise ratio
+   rises by 0.013-0.023 (0.5446 at ff_cold, stretch row 0.55) and the SFDR falls to 64.81
+   dB at tt and 61.36 dB at ss_cold (69.98 and 63.60 at pre_layout=0; make
+   extracted-prelayout). Fix: not in this step; the own check is make
+   extracted-prelayout, and a 'tool:' row in the open list says what was seen.
+4. **X's offset is 3.2-5.3 mV sigma on the schematic, where the pair's comment says
+   ~1 mV.** Cause: the kit's 3 nm length draw is one an instance and moves a 0.45 um
+   finger's current by 1.1 mV/nm at the gate; one ng=16 device a side carries it whole
+   (3.2 mV a side at tt), 16 separate fingers average it. The extracted core, the pair as
+   its 32 drawn fingers, gives 1.5-2.1 mV sigma on X (make extracted-offset), as the area
+   law predicts. Fix: none in the layout; the schematic's pair as 16 instances a side
+   would give the schematic the drawn pair's offset (its file is changed apart).
+5. **Extracted core under mismatch: ss_hot seeds 2 and 6 and ff_cold seed 2 find no
+   whole-circuit operating point** (make extracted-offset), as five ss_hot seeds do on
+   the schematic. The fixture's latches, held at 1 while the operating point is found
+   (entry 1), are meant to bring these through; the extracted offset record is rerun
+   with them.
