@@ -207,9 +207,9 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - The pair stays as its 16 single fingers a side, which match the drawn pair (the
        ng=16 form takes the kit's rgo of 35 Ohm once a device: 37.4 against 4.5 Ohm).
        Magic supplies ~11% of the removed overlap and fringe (pair finger Cgd 2.24
-       against 3.68 fF at pre_layout=1); a 'tool:' row is proposed, and the extracted
-       rows are rerun at pre_layout=1 as the own check: noise ratio 0.487-0.545, SFDR
-       64.81 dB (tt) and 61.36 dB (ss_cold).
+       against 3.68 fF at pre_layout=1); a 'tool:' item stands in the open list, and
+       the extracted rows are rerun at pre_layout=1 as the own check: noise ratio
+       0.487-0.545, SFDR 64.81 dB (tt) and 61.36 dB (ss_cold).
      - make pair-form (pair_form at the four corners, pair_device extracted and
        schematic, track_noise in both forms); make extracted-prelayout.
    * - M2
