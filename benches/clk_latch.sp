@@ -19,7 +19,7 @@ Vnr nrs 0 PWL(0 {dvdd} 255.000n {dvdd} 255.100n 0 280.100n 0 280.200n {dvdd}
 + 442.660n {dvdd})
 Rnr nrs nren 1k
 
-Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b saplow_clkgen
+Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b pts ptg saplow_clkgen
 
 * ---- LOADS ----
 * real core on its own supply VDDC, so i(vdd) is the clock generator's alone
@@ -35,10 +35,10 @@ Voutn outn 0 1.65
 Vx vx 0 2.3
 Rxp vx xp 100k
 Rxn vx xn 100k
-Vbn vbn 0 0.97
-Vbnc vbnc 0 1.38
-Xcore vddc 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+Vbt vbt 0 0.97
+Vbtc vbtc 0 1.38
+Xcore vddc 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ pts ptg saplow_core
 Xwp1 ph1 0 cparasitic c=40f
 Xwp1b ph1b 0 cparasitic c=40f
 Xwp2 ph2 0 cparasitic c=40f
@@ -47,6 +47,8 @@ Xwp1e ph1e 0 cparasitic c=30f
 Xwp1eb ph1eb 0 cparasitic c=30f
 Xwp1r ph1r 0 cparasitic c=30f
 Xwp1rb ph1rb 0 cparasitic c=30f
+Xwpts pts 0 cparasitic c=30f
+Xwptg ptg 0 cparasitic c=30f
 
 .save v(clk) v(trk) v(nren) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b)
 * KLU: runt_count 0 at tt with it and without

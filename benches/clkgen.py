@@ -28,6 +28,45 @@ def edges_10_90(t, v, vdd):
     return np.array(out)
 
 
+def tail_timing(t, tran, vdd, periods, cr):
+    """The preamp tail's switch phases against the sampling edge, the read and ph1r's
+    end, worst over the periods (holds.py reads the output 0.1 ns before ph2 leaves 90%)."""
+    for name in ("pts", "ptg"):
+        v = tran[f"v({name})"]
+        for a, b in periods:
+            m = (t >= a) & (t < b)
+            if v[m].max() < 0.9 * vdd or v[m].min() > 0.1 * vdd:
+                fail(f"{name} lacks full swing in the period at {a*1e9:.1f} ns")
+    off, on, ready, cut, rejoin = [], [], [], [], []
+    ptg_f, pts_f = cr("ptg", 0.9, "fall"), cr("pts", 0.9, "fall")
+    ptg_f50, pts_f50 = cr("ptg", 0.5, "fall"), cr("pts", 0.5, "fall")
+    pts_r, ptg_r = cr("pts", 0.1, "rise"), cr("ptg", 0.5, "rise")
+    pts_r50 = cr("pts", 0.5, "rise")
+    hold_end = cr("ph2", 0.9, "fall")
+    r_end = cr("ph1r", 0.5, "fall")
+    for edge in cr("ph1e", 0.5, "fall"):
+        g = ptg_f[(ptg_f > edge - 5e-9) & (ptg_f < edge + 10e-9)]
+        s = pts_f50[(pts_f50 > edge - 5e-9) & (pts_f50 < edge + 10e-9)]
+        g50 = ptg_f50[(ptg_f50 > edge - 5e-9) & (ptg_f50 < edge + 10e-9)]
+        if len(g) and len(s) and len(g50):
+            off.append(g[0] - edge)
+            cut.append(s[0] - g50[0])
+    for end in hold_end:
+        s = pts_r[(pts_r > end - 5e-9) & (pts_r < end + 5e-9)]
+        s50 = pts_r50[(pts_r50 > end - 5e-9) & (pts_r50 < end + 5e-9)]
+        g = ptg_r[(ptg_r > end - 5e-9) & (ptg_r < end + 5e-9)]
+        e = r_end[(r_end > end) & (r_end < end + 10e-9)]
+        if len(s) and len(g) and len(e) and len(s50):
+            on.append(s[0] - (end - 0.1e-9))
+            rejoin.append(g[0] - s50[0])
+            ready.append(e[0] - g[0])
+    if min(len(off), len(on)) < 5:
+        fail("too few tail switch edges around the sampling edges and hold ends")
+    return {"t_tail_off_ns": min(off), "t_tail_cut_ns": min(cut),
+            "t_tail_on_after_read_ns": min(on), "t_tail_rejoin_ns": min(rejoin),
+            "t_tail_ready_ns": min(ready)}
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -126,6 +165,7 @@ def main():
             order.append(min(vals[2], vals[3]) - max(vals[0], vals[1]))
     if len(gb) < 5 or len(order) < 5:
         fail("too few complement or ph1e/ph1 transitions to judge")
+    tail = tail_timing(t, tran, vdd, periods, cr)
     edge = {n: np.max(edges_10_90(t, tran[f"v({n})"], vdd)) for n in PHASES}
     edges = np.array(list(edge.values()))
     i_vdd = -np.mean(wave.period_means(t, tran["i(vdd)"], 50e-9, TCLK)[:6])
@@ -144,6 +184,8 @@ def main():
         print(f"t_edge_{pair}_ps = {max(edge[pair], edge[pair + 'b']) * 1e12:.1f}")
     print(f"t_gap_b_ns = {min(gb) * 1e9:.4f}")
     print(f"t_order_ns = {min(order) * 1e9:.4f}")
+    for name, value in tail.items():
+        print(f"{name} = {value * 1e9:.4f}")
     print("clk_ok = 1")
     print(f"i_vdd_ua = {i_vdd * 1e6:.2f}")
     print(f"i_dvdd_ua = {i_dvdd * 1e6:.2f}")

@@ -16,7 +16,7 @@ Rtrk trks trk 1k
 Vnr nrs 0 {dvdd}
 Rnr nrs nren 1k
 
-Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b saplow_clkgen
+Xdut vdd 0 dvdd clk trk nren ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b pts ptg saplow_clkgen
 
 * ---- LOADS ----
 * real core on its own supply VDDC, so i(vdd) is the clock generator's alone
@@ -32,10 +32,10 @@ Voutn outn 0 1.65
 Vx vx 0 2.3
 Rxp vx xp 100k
 Rxn vx xn 100k
-Vbn vbn 0 0.97
-Vbnc vbnc 0 1.38
-Xcore vddc 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+Vbt vbt 0 0.97
+Vbtc vbtc 0 1.38
+Xcore vddc 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ pts ptg saplow_core
 Xwp1 ph1 0 cparasitic c=40f
 Xwp1b ph1b 0 cparasitic c=40f
 Xwp2 ph2 0 cparasitic c=40f
@@ -44,14 +44,18 @@ Xwp1e ph1e 0 cparasitic c=30f
 Xwp1eb ph1eb 0 cparasitic c=30f
 Xwp1r ph1r 0 cparasitic c=30f
 Xwp1rb ph1rb 0 cparasitic c=30f
+Xwpts pts 0 cparasitic c=30f
+Xwptg ptg 0 cparasitic c=30f
 
-.save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b) i(vdd) i(vdvdd)
+.save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b) v(pts) v(ptg) i(vdd)
++ i(vdvdd)
 * KLU: every row's figure the same at ff_cold with it and without (lead 0.4329, gap
 * 0.5005, ph1r 2.643 ns)
 .option klu
 .tran 10p 205n 0 40p
 .control
 run
-write clkgen.raw v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b) i(vdd) i(vdvdd)
+write clkgen.raw v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1r) v(ph1rb) v(ph2) v(ph2b) v(pts) v(ptg)
++ i(vdd) i(vdvdd)
 .endc
 .end

@@ -9,7 +9,7 @@ Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 Ibias vddb ibias 20u
 Vpd pd 0 0
-xbias vddb 0 ibias pd vbn vbnc vbp vbpc saplow_bias
+xbias vddb 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
 Vcm0 vcm0 0 1.65
 Rvcm vcm0 vcm 1k
 
@@ -22,13 +22,17 @@ Vph1e ph1e 0 0
 Vph1eb ph1eb 0 {vdd}
 Vph1r ph1r 0 0
 Vph1rb ph1rb 0 {vdd}
+* preamp tail off, as at the read: its source cut; its gates stay on their lines, as
+* in DC the isolated gates have no path (their held charge keeps them there in use)
+Vpts pts 0 0
+Vptg ptg 0 {vdd}
 
 * source, 50 Ohm a side
 Rsp vcm0 inp 50
 Rsn vcm0 inn 50
 
-xcore vddc 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+xcore vddc 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ pts ptg saplow_core
 xota vddo 0 xn xp oap oan outp outn vcm ph2b ph2 vbn vbp vbpc saplow_ota_amp
 
 * ---- TIAN PROBES, IN PHASE ----
@@ -59,8 +63,8 @@ Vtph1 tph1 0 {vdd}
 Vtph1b tph1b 0 0
 Vtph2 tph2 0 0
 Vtph2b tph2b 0 {vdd}
-xtrk vddc 0 vcm0 vcm0 toutp toutn xtp xtn vbn vbnc tph1 tph1b tph1 tph1b tph2 tph2b
-+ tph2 tph2b saplow_core
+xtrk vddc 0 vcm0 vcm0 toutp toutn xtp xtn vbt vbtc tph1 tph1b tph1 tph1b tph2 tph2b
++ tph2 tph2b tph1 tph1 saplow_core
 Rtop toutp vcm0 1G noisy=0
 Rton toutn vcm0 1G noisy=0
 

@@ -11,9 +11,11 @@ Vdd vdd 0 {vdd}
 * ---- BIAS ----
 Ibias vdd ibias 20u
 Vpd pd 0 0
-Xbias vdd 0 ibias pd vbn vbnc vbp vbpc saplow_bias
+Xbias vdd 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
 Xwvbn vbn 0 cparasitic c=25f
 Xwvbnc vbnc 0 cparasitic c=25f
+Xwvbt vbt 0 cparasitic c=25f
+Xwvbtc vbtc 0 cparasitic c=25f
 
 * source: VCM, the noise input, 50 Ohm a side
 Vcm vcm 0 dc 1.65 ac 1
@@ -30,11 +32,15 @@ Vph1r ph1r 0 {vdd*trk*byp}
 Vph1rb ph1rb 0 {vdd*(1-trk*byp)}
 Vph2 ph2 0 {vdd*hld}
 Vph2b ph2b 0 {vdd*(1-hld)}
+* preamp tail off in hold, as at the read: its source cut; its gates stay on their
+* lines, as in DC the isolated gates have no path (their held charge keeps them there)
+Vpts pts 0 {vdd*(1-hld)}
+Vptg ptg 0 {vdd}
 Vsfb sfb 0 {vdd*trk}
 Vsfbb sfbb 0 {vdd*(1-trk)}
 
-Xdut vdd 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+Xdut vdd 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ pts ptg saplow_core
 
 * ---- OTA AND LOADS ----
 * Vota: OTA supply ammeter

@@ -34,7 +34,7 @@ Hsw isw 0 Visw 1
 Vrl_dd rdd 0 {vdd}
 Vyp yp 0 dc Y_TRK ac 0
 Vwp wp 0 dc Y_TRK ac 0
-Xpre rdd 0 0 0 wp wn yp yn 0 0 0 0 saplow_preamp
+Xpre rdd 0 0 0 wp wn yp yn 0 0 rdd rdd 0 0 saplow_preamp
 Vyn yn 0 Y_TRK
 
 .control

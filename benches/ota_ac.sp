@@ -8,7 +8,7 @@ Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 Ibias vddb ibias 20u
 Vpd pd 0 0
-xbias vddb 0 ibias pd vbn vbnc vbp vbpc saplow_bias
+xbias vddb 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
 Vcm0 vcm0 0 1.65
 Rvcm vcm0 vcm 1k
 * reset off
@@ -21,8 +21,8 @@ Vtph1 tph1 0 {vdd}
 Vtph1b tph1b 0 0
 Vtph2 tph2 0 0
 Vtph2b tph2b 0 {vdd}
-xtrk vddc 0 vcm0 vcm0 toutp toutn xtp xtn vbn vbnc tph1 tph1b tph1 tph1b tph2 tph2b
-+ tph2 tph2b saplow_core
+xtrk vddc 0 vcm0 vcm0 toutp toutn xtp xtn vbt vbtc tph1 tph1b tph1 tph1b tph2 tph2b
++ tph2 tph2b tph1 tph1 saplow_core
 Rtop toutp vcm0 1G noisy=0
 Rton toutn vcm0 1G noisy=0
 

@@ -12,9 +12,11 @@ Vddc vddc 0 {vdd}
 * ---- BIAS ----
 Ibias vdd ibias 20u
 Vpd pd 0 0
-Xbias vdd 0 ibias pd vbn vbnc vbp vbpc saplow_bias
+Xbias vdd 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
 Xwvbn vbn 0 cparasitic c=25f
 Xwvbnc vbnc 0 cparasitic c=25f
+Xwvbt vbt 0 cparasitic c=25f
+Xwvbtc vbtc 0 cparasitic c=25f
 
 * source, 50 Ohm a side
 Vcm vcm 0 1.65
@@ -31,9 +33,12 @@ Vph1r ph1r 0 0
 Vph1rb ph1rb 0 {vdd}
 Vph2 ph2 0 0
 Vph2b ph2b 0 {vdd}
+* preamp tail on
+Vpts pts 0 {vdd}
+Vptg ptg 0 {vdd}
 
-Xdut vddc 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+Xdut vddc 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ pts ptg saplow_core
 
 * ---- OTA AND LOADS ----
 Vcm0 vcm0 0 1.65
@@ -77,7 +82,7 @@ Ixn 0 xn dc 0 ac {-ixac}
 .control
 set num_threads=1
 op
-write preamp_loop_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.wp) v(xdut.tail) v(xdut.tailm) v(vbn) v(vbnc) i(vddc) i(vdd)
+write preamp_loop_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.wp) v(xdut.tail) v(xdut.tailm) v(vbt) v(vbtc) i(vddc) i(vdd)
 * run V
 alterparam vac = 1
 reset

@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 Vpd pd 0 0
-Xbias vdd 0 ibias pd vbn vbnc vbp vbpc saplow_bias
+Xbias vdd 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
 
 Vin inp 0 1.65
 Ein inn 0 inp 0 1
@@ -17,8 +17,8 @@ Vph1r ph1r 0 0
 Vph1rb ph1rb 0 {vdd}
 Vph2 ph2 0 0
 Vph2b ph2b 0 {vdd}
-Xdut vdd 0 inp inn outp outn xp xn vbn vbnc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
-+ saplow_core
+Xdut vdd 0 inp inn outp outn xp xn vbt vbtc ph1 ph1b ph1e ph1eb ph1r ph1rb ph2 ph2b
++ ph1 ph1 saplow_core
 Rop outp 0 1G
 Ron outn 0 1G
 * 10 uA out of each P

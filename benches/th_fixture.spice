@@ -50,5 +50,6 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 * latches.
 .options rshunt=1e12
 .nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)=2.34 v(xth.vbpc)=1.91 v(ibias)=1.4
++ v(xth.vbt)=0.97 v(xth.vbtc)=1.38 v(xth.pts)={vdd} v(xth.ptg)={vdd}
 .nodeset v(xth.ph1)={vdd} v(xth.ph1b)=0 v(xth.ph1e)={vdd} v(xth.ph1eb)=0 v(xth.ph1r)=0
 + v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3

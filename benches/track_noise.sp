@@ -42,7 +42,7 @@ alterparam trk = 1
 alterparam hld = 0
 reset
 op
-write track_noise_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.tail) v(xdut.tailm) v(vbn) v(vbnc) i(vdd)
+write track_noise_op.raw v(xp) v(xn) v(xdut.yp) v(xdut.yn) v(xdut.tail) v(xdut.tailm) v(vbt) v(vbtc) i(vdd)
 noise v(q) Vcm dec 20 10k 100G 1
 setplot previous
 write track_noise_nr.raw onoise_spectrum

@@ -8,8 +8,8 @@
 XT A B G GB VDD VSS saplow_tg wn=2u wp=32u ngn=2 ngp=4
 .ends saplow_sw_fb
 
-.subckt saplow_core VDD VSS INP INN OUTP OUTN XP XN VBN VBNC
-+ PH1 PH1B PH1E PH1EB PH1R PH1RB PH2 PH2B
+.subckt saplow_core VDD VSS INP INN OUTP OUTN XP XN VBT VBTC
++ PH1 PH1B PH1E PH1EB PH1R PH1RB PH2 PH2B PTS PTG
 
 * ---- SWITCHES AND CS ----
 * S_IN: R_on 20.8-23.5 Ohm over VCM +- 0.5 V (tt); PMOS 4x: the NMOS loses overdrive
@@ -48,5 +48,6 @@ XSOR OUTP OUTN PH2B PH2 VDD VSS saplow_tg wn=10u wp=20u ngn=2 ngp=2
 
 * ---- PREAMP ----
 * TAIL, TAILM brought up so benches probe the same names in the extracted core
-XPRE VDD VSS XP XN WP WN YP YN VBN VBNC TAIL TAILM saplow_preamp
+* VBT, VBTC: the tail's own lines; PTS, PTG: its source and gate switches
+XPRE VDD VSS XP XN WP WN YP YN VBT VBTC PTS PTG TAIL TAILM saplow_preamp
 .ends saplow_core

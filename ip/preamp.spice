@@ -1,6 +1,6 @@
 * saplow_preamp: resistively loaded NMOS GM preamp with R_FB
 * No DC current in R_FB (it ends on a gate): X = Y = VDD - I_D*R_L in track
-.subckt saplow_preamp VDD VSS XP XN WP WN YP YN VBN VBNC TAIL TAILM
+.subckt saplow_preamp VDD VSS XP XN WP WN YP YN VBT VBTC PTS PTG TAIL TAILM
 .param ext=0.6u
 * ---- INPUT PAIR ----
 * one instance per half, to mismatch apart
@@ -16,8 +16,18 @@ XM1N YN XN TAIL VSS sg13_hv_nmos w={wpair} l={lpair} ng={ngpair}
 * ---- TAIL ----
 * 40 units under 40 cascode units, 1.0 mA; m copies share one mismatch draw, which
 * moves only the common mode
-XMT  TAILM VBN  VSS   VSS sg13_hv_nmos w=4u l=1u   m=40 ad=2.4p as=2.4p pd=9.2u ps=9.2u
-XMTC TAIL  VBNC TAILM VSS sg13_hv_nmos w=4u l=0.5u m=40 ad=2.4p as=2.4p pd=9.2u ps=9.2u
+XMT  TAILM TG  TAILS VSS sg13_hv_nmos w=4u l=1u   m=40 ad=2.4p as=2.4p pd=9.2u ps=9.2u
+XMTC TAIL  TGC TAILM VSS sg13_hv_nmos w=4u l=0.5u m=40 ad=2.4p as=2.4p pd=9.2u ps=9.2u
+* ---- TAIL SWITCH ----
+* Off in hold: PTG opens the gate switches first, then PTS cuts the source; on again
+* in reverse. The gates keep their own charge while off, so VBT and VBTC give back
+* only the switches' injection.
+* source switch 80u/0.45u: ~15 mV at 1 mA; saplow_bias's branch T has its 1/40 replica
+XMS  TAILS PTS VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
++ ad={4*10u*ext} pd={8*(10u+ext)} as={5*10u*ext} ps={10*(10u+ext)}
+* gate switches, minimum: no DC current, their charge is set by size
+XMSG  TG  PTG VBT  VSS sg13_hv_nmos w=1u l=0.45u ad={1u*ext} pd={2*(1u+ext)} as={1u*ext} ps={2*(1u+ext)}
+XMSGC TGC PTG VBTC VSS sg13_hv_nmos w=1u l=0.45u ad={1u*ext} pd={2*(1u+ext)} as={1u*ext} ps={2*(1u+ext)}
 * ---- R_L, R_FB ----
 * R_L 2 x 994 Ohm: X at 2.33 V (tt), 1.91-2.74 V over corners
 * R_FB 8 x 709 Ohm, R_FB/R_L 2.85: noise 0.52 of 2kT/Cs against tau 1.34 ns (1.57 ns

@@ -6,14 +6,16 @@
 + IBIAS CLK TRK NR_EN PD
 
 * clock generator
-xclk VDDCLK VSS DVDD CLK TRK NR_EN PH1 PH1B PH1E PH1EB PH1R PH1RB PH2 PH2B saplow_clkgen
+xclk VDDCLK VSS DVDD CLK TRK NR_EN PH1 PH1B PH1E PH1EB PH1R PH1RB PH2 PH2B PTS PTG
++ saplow_clkgen
 
 * bias bank
-xbias VDDBIAS VSS IBIAS PD VBN VBNC VBP VBPC saplow_bias
+xbias VDDBIAS VSS IBIAS PD VBN VBNC VBP VBPC VBT VBTC saplow_bias
 
 * sampling core
-xcore VDDCORE VSS INP INN OUTP OUTN XP XN VBN VBNC PH1 PH1B PH1E PH1EB PH1R PH1RB
-+ PH2 PH2B saplow_core
+* the preamp tail on VBT, VBTC, switched by PTS, PTG
+xcore VDDCORE VSS INP INN OUTP OUTN XP XN VBT VBTC PH1 PH1B PH1E PH1EB PH1R PH1RB
++ PH2 PH2B PTS PTG saplow_core
 
 * hold OTA: X+ on INN closes a negative loop through the flipped-around Cs
 xota VDDOTA VSS XN XP OUTP OUTN VCM PH2B PH2 VBN VBP VBPC saplow_ota
@@ -48,9 +50,13 @@ xcwp1e PH1E VSS cparasitic c=30f
 xcwp1eb PH1EB VSS cparasitic c=30f
 xcwp1r PH1R VSS cparasitic c=30f
 xcwp1rb PH1RB VSS cparasitic c=30f
+xcwpts PTS VSS cparasitic c=30f
+xcwptg PTG VSS cparasitic c=30f
 * bias lines, ~200 um Metal2
 xcwvbn VBN VSS cparasitic c=25f
 xcwvbnc VBNC VSS cparasitic c=25f
+xcwvbt VBT VSS cparasitic c=25f
+xcwvbtc VBTC VSS cparasitic c=25f
 .ends saplow_th_rails
 
 .subckt saplow_th VDD VSS DVDD INP INN OUTP OUTN VCM IBIAS CLK TRK NR_EN PD
