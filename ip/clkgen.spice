@@ -112,13 +112,15 @@ XB2 B1 OUTB VP VN saplow_clkgen_inv wn={wnb} wp={wpb} ngn={ngnb} ngp={ngpb}
 
 * ---- TAIL SWITCH PHASES ----
 * Preamp tail off from the hold's start (B rises, after ph1e and ph1 fall) to the next
-* CLK rise, and only in a hold that follows a track: QT latches !B while CB is high, so
-* in a long hold (TRK_L low, B high through CLK high) QT is 0 and the tail stays on.
+* CLK rise, and only in a hold that follows a track and is not the first of a long one:
+* QT latches !B while CB is high, so through a long hold (B high through CLK high) QT is
+* 0; TRK (TRKHB, the level shifter's spare output) low at the hold's start keeps the
+* first period on too. TRK is launched on CLK's fall, ahead of B's rise.
 * PTG: gates on their lines; PTS: source switch on. Off: PTG falls, PTS a delay later;
 * on: PTS rises, PTG a delay later.
 * TRK_L itself is not tapped: a gate on it tipped the whole circuit's operating point
 * (KLU) into failing
-.subckt saplow_clkgen_tail B CB PTS PTG VP VN
+.subckt saplow_clkgen_tail B CB TRKHB PTS PTG VP VN
 * taps, minimum: B and CB time the phases
 XTB1 B BT1 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTB2 BT1 BT2 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
@@ -126,10 +128,11 @@ XTC1 CB CBN VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTC2 CBN CBP VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 * QT = !B through CLK high, held while CB is low
 XLQ BT1 QT CBP CBN VP VN saplow_clkgen_latch
-* ON = !(B & QT); OND its copy, skewed: falls ~0.1 ns after ON (source cut soon after
+* ON = !(B & QT & TRK); OND its copy, skewed: falls ~0.1 ns after ON (source cut soon after
 * the gates are off), rises ~0.5 ns after it (the tail's nodes back before the gates
 * rejoin their lines). Four 1u inverters gave 1.3 ns on the fall: 0.13 mW of tail.
-XON BT2 QT ON0 VP VN saplow_clkgen_nand2 wn=1u wp=1.5u
+XTT TRKHB TRKT VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
+XON BT2 QT TRKT ON0 VP VN saplow_clkgen_nand3 wn=1u wp=1.5u
 * ON0 to ON: rise ~0.25 ns later (PTS's rise ~0.3 ns after the read, not 0.05), fall
 * ~0.1 ns
 XSK1 ON0 ONA VP VN saplow_clkgen_inv wn=0.5u wp=1.5u lnm=1u lpm=0.4u
@@ -233,5 +236,5 @@ XD1 P1N PH1 PH1B VDD VSS saplow_clkgen_drv wn=12u wp=8u ngn=3 ngp=2 wnb=6u wpb=2
 XD1E P1EN PH1E PH1EB VDD VSS saplow_clkgen_drv wn=6u wp=18u ngn=2 ngp=4 wnb=13u wpb=39u ngnb=3 ngpb=8
 XD1R P1RN PH1R PH1RB VDD VSS saplow_clkgen_drv wn=6u wp=18u ngn=2 ngp=4 wnb=12u wpb=36u ngnb=3 ngpb=8
 XD2 P2N PH2 PH2B VDD VSS saplow_clkgen_drv wn=6u wp=6u ngn=2 ngp=2 wnb=4u wpb=12u ngnb=1 ngpb=3
-XTAIL B CB PTS PTG VDD VSS saplow_clkgen_tail
+XTAIL B CB TRKHB PTS PTG VDD VSS saplow_clkgen_tail
 .ends saplow_clkgen
