@@ -32,9 +32,13 @@ Vph1r ph1r 0 {vdd*trk*byp}
 Vph1rb ph1rb 0 {vdd*(1-trk*byp)}
 Vph2 ph2 0 {vdd*hld}
 Vph2b ph2b 0 {vdd*(1-hld)}
-* preamp tail off in hold, as at the read: its source cut; its gates stay on their
-* lines, as in DC the isolated gates have no path (their held charge keeps them there)
-Vpts pts 0 {vdd*(1-hld)}
+* Preamp tail on, in hold too. In use it is off at the read, but in DC the cut tail's
+* nodes float (the hold op at ss_cold converged only by the transient fallback), and
+* with Y and W at VDD, S_FB's leakage through X's 1 GOhm path put X 0.2 V off its track
+* value at 85 C; in a 10 ns hold neither happens. On, the tail adds the pair's Cgs to
+* C_X: beta is lower and the hold noise higher than at the read (hold_loop, with the
+* tail off, judges the phase margin at the higher beta).
+Vpts pts 0 {vdd}
 Vptg ptg 0 {vdd}
 Vsfb sfb 0 {vdd*trk}
 Vsfbb sfbb 0 {vdd*(1-trk)}

@@ -18,12 +18,12 @@ Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no t
 |---|---|---|---|
 | Transmission gate | `saplow_tg` | `ip/tg.spice` | A, B: switched terminals (A on the inner strips, for the sensitive node); G: NMOS gate, closed when high; GB: PMOS gate, its complement; VDD, VSS: n-well and NMOS bulk |
 | S_FB switch | `saplow_sw_fb` | `ip/core.spice` | as `saplow_tg` (A on X) |
-| GM preamp | `saplow_preamp` | `ip/preamp.spice` | VDD, VSS: supply; XP, XN: pair gates (the summing nodes X); YP, YN: pair drains; WP, WN: far ends of R_FB; VBN, VBNC: tail bias and cascode bias; TAIL, TAILM: tail nodes, brought out for the benches |
-| Sampling core | `saplow_core` | `ip/core.spice` | VDD, VSS: supply; INP, INN: input from the source; OUTP, OUTN: OTA outputs (S_FL, S_OR); XP, XN: summing nodes, to the OTA's inputs; VBN, VBNC: preamp tail bias; PH1/PH1B: track (S_IN); PH1E/PH1EB: S_FB, the sampling edge; PH1R/PH1RB: S_BY; PH2/PH2B: hold (S_FL, S_YS; S_OR on PH2B) |
+| GM preamp | `saplow_preamp` | `ip/preamp.spice` | VDD, VSS: supply; XP, XN: pair gates (the summing nodes X); YP, YN: pair drains; WP, WN: far ends of R_FB; VBT, VBTC: the tail's own bias and cascode bias; PTS: tail source switch, on when high; PTG: tail gate switches, gates on VBT and VBTC when high; TAIL, TAILM: tail nodes, brought out for the benches |
+| Sampling core | `saplow_core` | `ip/core.spice` | VDD, VSS: supply; INP, INN: input from the source; OUTP, OUTN: OTA outputs (S_FL, S_OR); XP, XN: summing nodes, to the OTA's inputs; VBT, VBTC: preamp tail bias; PH1/PH1B: track (S_IN); PH1E/PH1EB: S_FB, the sampling edge; PH1R/PH1RB: S_BY; PH2/PH2B: hold (S_FL, S_YS; S_OR on PH2B); PTS, PTG: the preamp tail's source and gate switches |
 | Hold OTA | `saplow_ota` | `ip/ota.spice` | VDD, VSS: supply; INP, INN: inputs at X's common mode (1.9-2.75 V); OUTP, OUTN: outputs, OUTP-OUTN = +A*(INP-INN); VCM: output common-mode reference (gate load only); RST, RSTB: first-stage reset, high outside ph2, and its complement; VBN, VBP, VBPC: bias lines |
 | Hold OTA body | `saplow_ota_amp` | `ip/ota.spice` | as `saplow_ota`, plus SENP, SENN: the CMFB's sense gates (tied to OUTP, OUTN in `saplow_ota`) |
-| Bias bank | `saplow_bias` | `ip/bias.spice` | VDD, VSS: supply; IBIAS: 20 uA into the pin; PD: power down, DVDD level, high = every current off; VBN, VBNC: NMOS unit bias and cascode bias (4u/1u under 4u/0.5u, 25 uA); VBP, VBPC: PMOS unit bias and cascode bias (16u/1u under 16u/0.5u, 25 uA) |
-| Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.3-0.5 ns earlier; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns |
+| Bias bank | `saplow_bias` | `ip/bias.spice` | VDD, VSS: supply; IBIAS: 20 uA into the pin; PD: power down, DVDD level, high = every current off; VBN, VBNC: NMOS unit bias and cascode bias (4u/1u under 4u/0.5u, 25 uA); VBP, VBPC: PMOS unit bias and cascode bias (16u/1u under 16u/0.5u, 25 uA); VBT, VBTC: the preamp tail's own NMOS unit bias and cascode bias (as VBN, VBNC, with a replica of the tail's source switch) |
+| Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.3-0.5 ns earlier; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns; PTS, PTG: preamp tail source and gate switches, low from the hold's start to the next CLK rise in a hold that follows a track (PTG falls first and rises last) |
 | Analog top, one supply a block | `saplow_th_rails` | `ip/th.spice` | VDDCORE, VDDOTA, VDDBIAS, VDDCLK: each block's supply; the rest as `saplow_th` |
 | Analog top | `saplow_th` | `ip/th.spice` | as in the table of `saplow_th`'s ports below |
 | Control logic | `saplow_ctrl` | `rtl/saplow_ctrl.sv` | clk: CLK; rst_n: asynchronous reset to power-down; mode[1:0]: 01 run, 10 conventional, 11 single-shot, 00 power-down; hold_exp[2:0]: single-shot hold of 2^hold_exp periods; trk, nr_en, pd: to TRK, NR_EN, PD, launched on CLK's fall; sample_valid: the sample held from this fall is usable |
@@ -35,8 +35,8 @@ Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no t
                                        |             |      Y --R_FB-- W --S_FB(ph1e)-- X   |
                     OUT --S_FL(ph2)----+             |      S_BY(ph1r) across R_FB          |
                                                      +--- hold OTA (2-stage Miller, DDA CMFB) --> OUTP/OUTN (1 pF each)
-    CLK, TRK, NR_EN (DVDD) --> clock generator (level shifter, latches, non-overlap) --> ph1, ph1e, ph1r, ph2
-    IBIAS (20 uA in), PD --> cascode bias bank --> VBN, VBNC (preamp tail, OTA), VBP, VBPC (OTA)
+    CLK, TRK, NR_EN (DVDD) --> clock generator (level shifter, latches, non-overlap) --> ph1, ph1e, ph1r, ph2, pts, ptg
+    IBIAS (20 uA in), PD --> cascode bias bank --> VBN (OTA), VBT, VBTC (preamp tail), VBP, VBPC (OTA)
 
 | Block | File | Subcircuit | Drawn |
 |---|---|---|---|

@@ -281,3 +281,43 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     periods over the corners, against 40). The same reading showed that the post read
     every held output 0.1 ns before CLK rises, 1.3 ns or more ahead of the hold's end,
     so it now says so and no longer searches for the hold's end.
+
+## Margins before the rest is drawn
+
+1. **The preamp tail could not be switched on the shared bias lines** (review R8): a tail
+   cut with its gates on VBN pulled ~80 fC from it and left the OTA's first-stage tail
+   35-40% low through the hold. Fix: the tail on a bias unit and lines of its own
+   (branch T, VBT and VBTC), isolated from them by gate switches before its source is
+   cut, and reconnected after the source is back ("The preamp tail switched off in hold", How). The OTA's tail
+   now stays within 1.6% of its track value through every hold (power bench, lowest
+   0.984 of it at ss_cold).
+2. **A gate on TRK_L broke the whole circuit's operating point** (power bench, tt): with
+   the tail logic reading the TRK latch's output, dynamic and true gmin stepping and
+   source stepping all failed under KLU; without KLU the op converged in the false hold
+   state (PH2 high with CLK high, X at 0.46 V). One load on that bistable node was
+   enough (scratch runs on copies of the deck: each tail gate removed in turn, the
+   failure followed the gate on TRK_L). Fix: the tail logic takes nothing from TRK_L;
+   it latches !B through CLK high (QT) and reads TRK from TRKHB, the TRK level
+   shifter's unloaded complement.
+3. **The tail's source was cut 1.3 ns after its gates were isolated**: the first delay,
+   four inverters at L = 1 um, was slow on both edges, and the tail drew its 1 mA
+   through that time (0.13 mW at tt). Fix: a skewed pair (fast on the off edge, ~0.6 ns
+   on the on edge, where the gates must wait for the tail's nodes).
+4. **PTS rose only 0.05 ns after the read** (clkgen, tt): the on edge came from CB and
+   B through as many stages as PH2's fall. Fix: a skewed inverter pair on the on edge
+   only; PTS's 10% point is now ~0.7 ns after the read at tt.
+5. **Turned on at the CLK rise inside an extended hold, the tail kicked the held output
+   by ~1 mV** (settle, extended hold: 10.97 ns at ss_hot, 12.30 ns at ff_cold against
+   10): the pair's channel charge drew X's common mode down ~60 mV in ~0.3 ns, and the
+   OTA, holding +1 V differential, turned part of it into a differential kick that took
+   ~1 ns to settle back. Fix: a hold whose TRK is low at its start keeps the tail on
+   from its start (TRK is launched on CLK's fall, ahead of B's rise), so a single-shot
+   hold has no tail edge at all; settle then reads 8.47 ns at ss_cold, as before.
+6. **Two of ten mismatch seeds found the hold_loop's operating point only by ngspice's
+   transient fallback** (ff_cold) with the tail's gates isolated in the static hold:
+   in DC an isolated gate has no path. Fix: the static hold fixtures (hold_loop,
+   cmfb_loop, core_static) cut the tail's source and leave its gates on their lines;
+   in use the gates hold that same voltage on their own charge.
+7. **The preamp's current at the end of ph1r read 303 uA of 980** (power bench, tt): read
+   at ph1r's 90% point less 0.1 ns, it caught PH1RB's rise, which kicks the core's
+   supply current from ~0.2 ns before ph1r's 90% point. Fix: read 0.3 ns before it.

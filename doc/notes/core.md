@@ -16,6 +16,7 @@ instantiate the real bias bank and OTA), unless it names another run.
 |---|---|---|
 | Preamp pair | 160u/0.45u, 16 fingers, one instance a half | gm 5.8 mS at 0.49 mA (gm/Id ~12). 240u: +15% gm, +70 fF on X, no less noise (scan, /tmp, tt and ss_hot) |
 | Tail | 40 units w=4u l=1u under 40 cascode units w=4u l=0.5u (m=40) | 1.0 mA from the bias contract; 0.98 mA measured at tt |
+| Tail switch | source switch 80u/0.45u (8 f) under the tail units; gate switches 1u/0.45u to VBT and VBTC | off in hold on lines of its own ("The preamp tail switched off in hold") |
 | R_L | 2 rppd w=2u l=7.4u a side, 1.99 kOhm | X = VDD - I*R_L centred in 1.9-2.75 V over corners |
 | R_FB | 8 rppd w=2u l=5.2u a side, 5.67 kOhm (R_FB/R_L = 2.85) | noise against the loop's speed, see below |
 | S_IN | TG wn=100u (10 f), wp=400u (40 f) | R_on 20.8-23.5 Ohm over VCM +-0.5 V at tt; the wide PMOS flattens it |
