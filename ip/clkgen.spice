@@ -128,13 +128,14 @@ XTC1 CB CBN VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTC2 CBN CBP VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 * QT = !B through CLK high, held while CB is low
 XLQ BT1 QT CBP CBN VP VN saplow_clkgen_latch
-* ON = !(B & QT & TRK); OND its copy, skewed: falls ~0.1 ns after ON (source cut soon after
-* the gates are off), rises ~0.5 ns after it (the tail's nodes back before the gates
-* rejoin their lines). Four 1u inverters gave 1.3 ns on the fall: 0.13 mW of tail.
+* ON = !(B & QT & TRK); OND its copy, skewed: PTS falls 0.4-0.8 ns after PTG (the
+* source cut soon after the gates are off), PTG rises 0.4-1.0 ns after PTS (the tail's
+* nodes back before the gates rejoin their lines). Four 1u inverters gave 1.3 ns on the
+* fall: 0.13 mW of tail current at tt.
 XTT TRKHB TRKT VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XON BT2 QT TRKT ON0 VP VN saplow_clkgen_nand3 wn=1u wp=1.5u
-* ON0 to ON: rise ~0.25 ns later (PTS's rise ~0.3 ns after the read, not 0.05), fall
-* ~0.1 ns
+* ON0 to ON: the rise ~0.5 ns later, the fall ~0.1 ns; PTS then rises 0.4-0.7 ns after
+* the read over the corners, against 0.05 ns at tt without it
 XSK1 ON0 ONA VP VN saplow_clkgen_inv wn=0.5u wp=1.5u lnm=1u lpm=0.4u
 XSK2 ONA ON VP VN saplow_clkgen_inv wn=0.5u wp=1.5u lnm=0.45u lpm=1u
 XDL1 ON D1 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u lnm=2u lpm=0.4u

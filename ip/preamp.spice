@@ -22,7 +22,7 @@ XMTC TAIL  TGC TAILM VSS sg13_hv_nmos w=4u l=0.5u m=40 ad=2.4p as=2.4p pd=9.2u p
 * Off in hold: PTG opens the gate switches first, then PTS cuts the source; on again
 * in reverse. The gates keep their own charge while off, so VBT and VBTC give back
 * only the switches' injection.
-* source switch 80u/0.45u: ~15 mV at 1 mA; saplow_bias's branch T has its 1/40 replica
+* source switch 80u/0.45u: 17 mV at 1 mA (tt); saplow_bias's branch T has its 1/40 replica
 XMS  TAILS PTS VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 + ad={4*10u*ext} pd={8*(10u+ext)} as={5*10u*ext} ps={10*(10u+ext)}
 * gate switches, minimum: no DC current, their charge is set by size
