@@ -131,7 +131,11 @@ their lines), as at the read. core_static (track_noise, total_noise) keeps it on
 with the tail off its cut nodes float in DC (the hold op at ss_cold converged only by
 the transient fallback) and S_FB's leakage, with W at VDD, moved X 0.2 V off its track
 value through the 1 GOhm path at 85 C. With the tail on, C_X carries the pair's Cgs, so
-beta is lower and the hold noise higher than at the read.
+beta is lower and the hold noise higher than at the read: a scratch of total_noise at tt,
+85 C, with the tail's source cut in hold and X's DC path at 100 MOhm (X 21 mV off its
+track value) gave 167.9 uV of hold noise and 182.6 uV in all, against 168.8 and 183.3
+uV with the tail on. A scratch of hold_loop at ff_cold with X's DC path 0.17 V above
+its track value (X's hold common mode) gave 61.93 deg, against 61.92 deg.
 
 ## Open
 
