@@ -290,7 +290,7 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    (branch T, VBT and VBTC), isolated from them by gate switches before its source is
    cut, and reconnected after the source is back ("The preamp tail switched off in hold", How). The OTA's tail
    now stays within 1.6% of its track value through every hold (power bench, lowest
-   0.984 of it at ss_cold).
+   0.985 of it at ss_cold).
 2. **A gate on TRK_L broke the whole circuit's operating point** (power bench, tt): with
    the tail logic reading the TRK latch's output, dynamic and true gmin stepping and
    source stepping all failed under KLU; without KLU the op converged in the false hold

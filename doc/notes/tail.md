@@ -33,15 +33,16 @@ tail cut with its gates on the lines pulled ~80 fC from VBN and left the OTA's t
   (gates rejoin their lines, which then see only the switches' injection).
 - **Timing** (saplow_clkgen_tail): off from B's rise (the non-overlap node that makes
   PH2, so after ph1e's and ph1's fall) to the next CLK rise (CB). PTG = ON & OND,
-  PTS = ON | OND, with OND a skewed copy of ON (falls ~0.1 ns, rises ~0.6 ns after it).
-  The on edge comes from CB through the latch QT or from B's fall, whichever is first;
-  a skewed inverter pair puts PTS's rise ~0.7 ns after the read (0.1 ns before PH2
-  leaves 90%).
+  PTS = ON | OND, with OND a skewed copy of ON: PTS falls 0.44-0.78 ns after PTG, PTG
+  rises 0.40-0.97 ns after PTS over the corners. The on edge comes from CB through the
+  latch QT or from B's fall, whichever is first; a skewed inverter pair puts PTS's rise
+  0.40-0.72 ns after the read (0.1 ns before PH2 leaves 90%).
 - **Long holds.** QT latches !B while CB is high, so in every period of a long hold
   after the first (B high through CLK high) the tail stays on. The first period stays
   on too when TRK is already low at the hold's start (TRKT from TRKHB, the TRK level
-  shifter's spare output; the control logic launches TRK on CLK's fall, ~1.4 ns ahead
-  of B's rise). So a single-shot hold keeps the tail on throughout, and S_FB never sits
+  shifter's spare output). The control logic launches TRK on CLK's fall and it reaches
+  the pin within 1.2 ns (startup bench), while B rises 1.2-2.0 ns after ph1e's fall,
+  which comes 3-5.5 ns after CLK's. So a single-shot hold keeps the tail on throughout, and S_FB never sits
   with ~1 V across it for more than one period (review R13).
 
 ## Figures
@@ -56,8 +57,9 @@ Power from both supplies (power bench, 8 periods at 40 MS/s):
 | ss_cold | 7.480 | 1.854 | 3.944 | 0.205 | 1.476 |
 | ff_cold | 9.471 | 2.067 | 4.743 | 0.247 | 2.412 |
 
-The core saves 1.25 mW at tt; branch T costs 0.08 mW and the clock generator 0.23 mW
-(PTS's 80u gate, ~0.2 pF with its wire, most of it).
+The core saves 1.25 mW at tt; branch T costs 0.08 mW and the clock generator 0.23 mW:
+PTS's line (its 80u gate and wire, ~0.2 pF) takes ~0.09 mW by C*V^2*f, the new logic,
+latch, skewed inverters and drivers the rest.
 
 The two tail figures (power bench): the OTA's first-stage tail at its lowest in any hold
 (its `ids` from the schematic OTA, which is a schematic in both configurations), and the
