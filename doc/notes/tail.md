@@ -41,8 +41,8 @@ tail cut with its gates on the lines pulled ~80 fC from VBN and left the OTA's t
   after the first (B high through CLK high) the tail stays on. The first period stays
   on too when TRK is already low at the hold's start (TRKT from TRKHB, the TRK level
   shifter's spare output). The control logic launches TRK on CLK's fall and it reaches
-  the pin within 1.2 ns (startup bench), while B rises 1.2-2.0 ns after ph1e's fall,
-  which comes 3-5.5 ns after CLK's. So a single-shot hold keeps the tail on throughout, and S_FB never sits
+  the pin within 1.2 ns (startup bench); ph1e falls ~3 ns or more after CLK (3.3 ns at
+  ss_cold in the settle deck), and the tail's first edge (PTG) 1.2-2.0 ns after that. So a single-shot hold keeps the tail on throughout, and S_FB never sits
   with ~1 V across it for more than one period (review R13).
 
 ## Figures
