@@ -114,8 +114,14 @@ def main():
         return out
     gb = (gap_pairs("ph1b", 0.9, "rise", "ph2b", 0.9, "fall") +
           gap_pairs("ph2b", 0.9, "rise", "ph1b", 0.9, "fall"))
+    # t_order: S_FB fully open before S_IN's first turn-off. S_FB is open when both its
+    # gates are a threshold past turn-off (V_gs <= 0) at either end of X's track range
+    # (VDD - 1.15 to VDD - 0.80 V over corners and mismatch): PH1E below the lowest X,
+    # PH1EB above the highest; subthreshold then leaves it >1e4 times its on-conductance
+    # below. S_IN turns off as soon as a gate leaves its rail (PH1 below 90%, PH1B above
+    # 10% of VDD): its R_on and channel charge move from there on.
     order = []
-    e_f, eb_r = cr("ph1e", 0.1, "fall"), cr("ph1eb", 0.9, "rise")
+    e_f, eb_r = cr("ph1e", (vdd - 1.15) / vdd, "fall"), cr("ph1eb", (vdd - 0.80) / vdd, "rise")
     s_f, sb_r = cr("ph1", 0.9, "fall"), cr("ph1b", 0.1, "rise")
     for t0 in pef:
         def near(c):

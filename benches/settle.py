@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, sampling_edge
+from holds import HoldError, read_time, sampling_edge
 from meas import raw, settle, wave
 
 T_SAMPLE = 87.55e-9  # the CLK falling edge whose sample is judged
@@ -15,11 +15,18 @@ def main():
     tran = raw.find(os.path.join(folder, "settle.raw"), "transient")
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
+    rises = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "rise")
+    # read delay of a normal period (TRK high): the sample before the judged one
     try:
         edge = sampling_edge(tran, vdd, T_SAMPLE, TCLK / 4)
+        prev = sampling_edge(tran, vdd, T_SAMPLE - TCLK, TCLK / 4)
+        t_read_prev = read_time(tran, vdd, prev, TCLK)
     except HoldError as error:
         sys.exit(f"settle: {error}")
-    rises = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "rise")
+    prev_rise = rises[(rises > prev) & (rises < prev + TCLK / 2)]
+    if len(prev_rise) != 1:
+        sys.exit("settle: no single ph2 rise in the half period after the normal sampling edge")
+    read_delay = t_read_prev - prev_rise[0]
     rises = rises[(rises > edge) & (rises < edge + TCLK / 2)]
     if len(rises) != 1:
         sys.exit("settle: no single ph2 rise in the half period after the judged sampling edge")
@@ -30,6 +37,8 @@ def main():
     if abs(final - 1.0) > 0.05:
         sys.exit(f"settle: the held output ends at {final:.4f} V, not near +1 V: the circuit did not hold the step")
     t_s = settle.settling_time(t, vout, t0, final, 1e-3)
+    # error left at the time a normal hold is read (holds.py's rule), same ph2 rise
+    read_err = wave.value_at(t, vout, t0 + read_delay) - final
     # slew: largest slope over 0.1 ns steps after t0
     grid = np.arange(t0, t0 + 8e-9, 0.1e-9)
     slope = np.max(np.abs(np.diff(wave.value_at(t, vout, grid)))) / 0.1
@@ -48,6 +57,9 @@ def main():
     print(f"x_cm_read = {x_cm:.4f}")
     print(f"v_final = {final:.5f}")
     print(f"t_settle_ns = {t_s * 1e9:.4f}")
+    print(f"t_read_ns = {read_delay * 1e9:.4f}")
+    print(f"read_err_mv = {abs(read_err) * 1e3:.4f}")
+    print(f"read_err_signed_mv = {read_err * 1e3:+.4f}")
 
 
 if __name__ == "__main__":

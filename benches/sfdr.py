@@ -6,11 +6,16 @@ import numpy as np
 from holds import HoldError, held_outputs
 from meas import raw, spectrum, wave
 
-FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
+FIRST, COUNT, TCLK = 112.55e-9, 64, 25e-9
 
 
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    # the deck's bin parameter (default 15, the sign-off row's 9.375 MHz)
+    cycles = float(os.environ.get("SIGNOFF_BIN", "15"))
+    if cycles != int(cycles):
+        sys.exit(f"sfdr: bin {cycles} is not a whole number of cycles")
+    cycles = int(cycles)
     tran = raw.find(os.path.join(folder, "sfdr.raw"), "transient")
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
@@ -18,15 +23,23 @@ def main():
         edges, held = held_outputs(tran, vdd, FIRST + TCLK * np.arange(COUNT), TCLK)
     except HoldError as error:
         sys.exit(f"sfdr: {error}")
-    found = spectrum.sfdr(held, CYCLES)
+    try:
+        found = spectrum.sfdr(held, cycles)
+    except ValueError as error:
+        sys.exit(f"sfdr: {error}")
     shifts = np.arange(-3e-9, 3e-9, 5e-12)
     misfit = [np.sqrt(np.mean((held - wave.value_at(t, vin, edges - d)) ** 2)) for d in shifts]
     best = int(np.argmin(misfit))
     if best in (0, len(shifts) - 1):
         sys.exit("sfdr: the held samples match the input at no delay within +-3 ns")
+    # the track loop's error at X when it is frozen, differential (V_in*w*tau)
+    x_edge = wave.value_at(t, tran["v(xth.xp)"] - tran["v(xth.xn)"], edges)
+    print(f"bin = {cycles}")
+    print(f"f_in_mhz = {cycles / (COUNT * TCLK) * 1e-6:.4f}")
     print(f"amplitude_v = {np.sqrt(2) * np.std(held):.4f}")
     print(f"aperture_delay_ns = {shifts[best] * 1e9:.3f}")
     print(f"residual_rms_mv = {misfit[best] * 1e3:.4f}")
+    print(f"x_edge_pk_mv = {np.max(np.abs(x_edge - np.mean(x_edge))) * 1e3:.3f}")
     print(f"hd2_dbc = {found['hd2_dbc']:.3f}")
     print(f"hd3_dbc = {found['hd3_dbc']:.3f}")
     print(f"worst_bin = {found['worst_bin']}")

@@ -1,13 +1,16 @@
 * sfdr: whole-circuit SFDR, 64-point coherent record
 .include th_fixture.spice
 
-Vinp sigp vcm0 SIN(0 0.5 9.375meg 0 0 0)
+* bin: input cycles in the 64-point record (odd, coprime with 64); 15 is 9.375 MHz,
+* the sign-off row's; make sfdr-sweep sets others with --at bin=N
+.param bin=15
+Vinp sigp vcm0 SIN(0 0.5 {bin/(64*tclk)} 0 0 0)
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
 Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
+.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp) v(xth.xn)
 * reltol 1e-3: SFDR 63.603 dB against 63.805 dB at 1e-4 on the extracted core at
 * ss_cold, the worst corner (-0.20 dB of a 3.8 dB margin), 10 CPU-minutes against 22.7;
 * on the schematic core it moved 0.69 dB of a 2.6 dB margin
@@ -19,6 +22,6 @@ Vnren nrens 0 {dvdd}
 .tran 10p 1715n 0 50p
 .control
 run
-write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
+write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp) v(xth.xn)
 .endc
 .end

@@ -141,7 +141,9 @@ XLN NRH NRL NEN NENB VDD VSS saplow_clkgen_latch
 * request REQB, REQ
 * minimum NAND
 XRQ CB TRKL REQB VDD VSS saplow_clkgen_nand2 wn=1u wp=1.5u
-XRI REQB REQ VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
+* REQ late by an rppd-C delay: ph2 ends later, the held output settles longer
+* (R*C and MOS both slow at ss: ~0.8 ns there); REQ's fall reaches B long before PH1's
+XRI REQB REQ VDD VSS saplow_clkgen_rcdel r_l=40u c_w=5u
 * ---- NON-OVERLAP ----
 * A = NOR(REQB, PH2'), B = NOR(REQ, PH1'), PH1', PH2' the loaded lines through 10k
 * A passive delay keeps the loop's gain: gain stages here made the DC solution fail
@@ -170,10 +172,12 @@ XA8 A2U A2 VDD VSS saplow_clkgen_inv wn=1.5u wp=4.5u
 * r_l 31.7u, lead ~0.46 ns at tt; 26.7u gave 0.258 ns at ss, 85 C, 3.0 V, bcs
 XLD AB ADS VDD VSS saplow_clkgen_rcdel r_l=31.7u c_w=5u
 XLD1 ADS ADX VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
-XLD2 ADX AD VDD VSS saplow_clkgen_inv wn=2u wp=6u
+* AD = AB' | AD_rc: rises with A, falls after the RC; the track gets back the RC
+* delay that REQ's gives to the hold
+XLD2 ADX AB AD VDD VSS saplow_clkgen_nand2 wn=4u wp=6u
 * LD2 fanout 2.6
-* AR: 38 fF, R 186u, ph1r ~3.2 ns at tt; 178u left 2.49 ns at ff_cold
-XRD AB AR A VDD VSS saplow_clkgen_rcdelr r_l=186u c_w=5u
+* AR: 38 fF, R 166u, ph1r ~3.2 ns at tt; 186u gave 4.45 ns at ss_cold once AD rose with A
+XRD AB AR A VDD VSS saplow_clkgen_rcdelr r_l=166u c_w=5u
 XRS NRL AR RSTOPB VDD VSS saplow_clkgen_nand2 wn=1u wp=1.5u
 * minimum NAND
 * ---- PHASE GATES ----
