@@ -10,7 +10,7 @@ CORNERS     := tt,ss_hot,ss_cold,ff_cold
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins datasheet-plots clean
+.PHONY: test pytest signoff signoff-models signoff-core sim gds layout tools ron-sweep crossings mismatch-offset extracted-margins sfdr-sweep datasheet-plots clean
 
 test: pytest signoff
 
@@ -97,6 +97,19 @@ extracted-margins: $(DEPS) layout
 	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner $(CORNERS) && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) settle --corner $(CORNERS) ) \
 	  $(call RECORD,doc/records/extracted_margins.txt)
+
+# SFDR against the input frequency, extracted core: odd bins of the 64-point record,
+# 1.875 to 19.375 MHz (31 is the last below fs/2), at tt and ss_cold (the row's worst);
+# three runs at once, ~13 CPU-minutes each
+SWEEP_BINS := 3,7,15,23,31
+sfdr-sweep: $(DEPS) layout
+	( echo "sfdr-sweep: SFDR against the input bin, extracted core in the whole circuit"; \
+	  echo "command: $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j 3"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip layout benches || echo ' (with changes)')"; \
+	  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j 3 \
+	    --out build/signoff/sfdr_sweep ) $(call RECORD,doc/records/sfdr_sweep.txt)
+	$(PYTHON) tools/plot_datasheet.py build/signoff sweep
 
 # datasheet PNGs from the results of make test
 datasheet-plots: $(DEPS)

@@ -6,13 +6,14 @@ import numpy as np
 from holds import HoldError, held_outputs
 from meas import raw, spectrum, wave
 
-FIRST, COUNT, TCLK = 112.55e-9, 64, 25e-9
+# CYCLES: the deck's default bin (9.375 MHz), the sign-off row's
+FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
 
 
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
-    # the deck's bin parameter (default 15, the sign-off row's 9.375 MHz)
-    cycles = float(os.environ.get("SIGNOFF_BIN", "15"))
+    # the deck's bin parameter (make sfdr-sweep)
+    cycles = float(os.environ.get("SIGNOFF_BIN", CYCLES))
     if cycles != int(cycles):
         sys.exit(f"sfdr: bin {cycles} is not a whole number of cycles")
     cycles = int(cycles)

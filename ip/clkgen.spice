@@ -169,8 +169,9 @@ XA6 A2W A2V VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XA7 A2V A2U VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XA8 A2U A2 VDD VSS saplow_clkgen_inv wn=1.5u wp=4.5u
 * A2 chain minimum, XA8 11u of gate
-* r_l 31.7u, lead ~0.46 ns at tt; 26.7u gave 0.258 ns at ss, 85 C, 3.0 V, bcs
-XLD AB ADS VDD VSS saplow_clkgen_rcdel r_l=31.7u c_w=5u
+* r_l 36u, lead ~0.55 ns at tt; 26.7u gave 0.258 ns at ss, 85 C, 3.0 V, bcs, and 31.7u
+* left S_FB open only 0.104 ns before S_IN began to turn off there (t_order)
+XLD AB ADS VDD VSS saplow_clkgen_rcdel r_l=36u c_w=5u
 XLD1 ADS ADX VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 * AD = AB' | AD_rc: rises with A, falls after the RC; the track gets back the RC
 * delay that REQ's gives to the hold

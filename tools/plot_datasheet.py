@@ -16,7 +16,7 @@ import sfdr as sfdr_bench  # noqa: E402
 from holds import HoldError, held_outputs  # noqa: E402
 from meas import raw, spectrum  # noqa: E402
 
-USAGE = "usage: python3 tools/plot_datasheet.py [BUILD_SIGNOFF_DIR [noise|sfdr|model ...]]"
+USAGE = "usage: python3 tools/plot_datasheet.py [BUILD_SIGNOFF_DIR [noise|sfdr|model|sweep ...]]"
 OUT = os.path.join(ROOT, "doc", "img")
 SCHEMATIC, EXTRACTED = "saplow", "saplow_core"
 NOISE_LIMIT = 0.7
@@ -214,7 +214,67 @@ def model_spectrum(top, corner="tt"):
     save(fig, "model_sndr_spectrum.png")
 
 
-PLOTS = {"noise": noise_nr_on_off, "sfdr": sfdr_spectrum, "model": model_spectrum}
+# ---- SFDR AGAINST INPUT FREQUENCY (make sfdr-sweep's record) ----
+
+SWEEP_RECORD = os.path.join(ROOT, "doc", "records", "sfdr_sweep.txt")
+SFDR_LIMIT, SFDR_STRETCH = 60, 70
+
+
+def sweep_points(path):
+    """{corner: {bin: {figure: value}}} of the record's 'sfdr CORNER bin=N: ...' lines."""
+    text = open(need(path, "make sfdr-sweep's record")).read()
+    out = {}
+    for m in re.finditer(r"^sfdr (\w+) bin=(\d+)(?:\.0+)?: (.*)$", text, re.M):
+        figures = dict(kv.split("=") for kv in m.group(3).split(", "))
+        out.setdefault(m.group(1), {})[int(m.group(2))] = {k: float(v) for k, v in figures.items()}
+    if not out:
+        raise Missing(f"{path} holds no sfdr figures")
+    return out
+
+
+def sfdr_sweep(top):
+    del top  # the figures come from the committed record, not from build/
+    found = sweep_points(SWEEP_RECORD)
+    wanted = [int(b) for b in re.search(r"--at bin=([\d,]+)",
+                                        open(SWEEP_RECORD).read()).group(1).split(",")]
+    missing = [f"{c} bin {b}" for c in found for b in wanted if b not in found[c]]
+    fig, (ax, ax2) = plt.subplots(2, 1, figsize=(7, 5.2), sharex=True,
+                                  gridspec_kw={"height_ratios": [3, 2]})
+    colours = {"tt": "#1f77b4", "ss_cold": "#d62728", "ss_hot": "#ff7f0e", "ff_cold": "#2ca02c"}
+    for corner, points in found.items():
+        bins = sorted(points)
+        f = [points[b]["f_in_mhz"] for b in bins]
+        c = colours.get(corner, "k")
+        ax.plot(f, [points[b]["sfdr_db"] for b in bins], "o-", color=c, label=f"{corner}: SFDR")
+        ax.plot(f, [-points[b]["hd3_dbc"] for b in bins], "s--", color=c, ms=3, lw=0.8,
+                label=f"{corner}: -HD3")
+        ax.plot(f, [-points[b]["hd2_dbc"] for b in bins], "^:", color=c, ms=3, lw=0.8,
+                label=f"{corner}: -HD2")
+        ax2.plot(f, [points[b]["x_edge_pk_mv"] / 2 for b in bins], "o-", color=c,
+                 label=f"{corner}")
+    ax.axhline(SFDR_LIMIT, color="k", ls="--", lw=1, label="limit 60 dB")
+    ax.axhline(SFDR_STRETCH, color="grey", ls=":", lw=1, label="stretch 70 dB")
+    ax.set_ylabel("dB")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, ncol=3, loc="lower left")
+    title = ("SFDR against input frequency, 2 Vppd, 40 MS/s, 64-point coherent records: "
+             "sfdr bench, extracted core (make sfdr-sweep)")
+    if missing:
+        title += "\nno figure (failed run): " + ", ".join(missing)
+    ax.set_title(title, fontsize=8)
+    ax2.set_ylabel("X at the edge, mV a side")
+    ax2.set_xlabel("input frequency (MHz); fs/2 = 20 MHz")
+    ax2.grid(alpha=0.3)
+    ax2.legend(fontsize=6)
+    ax2.set_title("track loop's residual at X when S_FB opens (peak, one side)", fontsize=8)
+    fig.tight_layout()
+    save(fig, "sfdr_sweep.png")
+    if missing:
+        raise Missing("the record lacks " + ", ".join(missing))
+
+
+PLOTS = {"noise": noise_nr_on_off, "sfdr": sfdr_spectrum, "model": model_spectrum,
+         "sweep": sfdr_sweep}
 
 
 def main(argv):
