@@ -100,14 +100,15 @@ extracted-margins: $(DEPS) layout
 
 # SFDR against the input frequency, extracted core: odd bins of the 64-point record,
 # 1.875 to 19.375 MHz (31 is the last below fs/2), at tt and ss_cold (the row's worst);
-# three runs at once, ~13 CPU-minutes each
+# SWEEP_JOBS runs at once, ~13 CPU-minutes each
 SWEEP_BINS := 3,7,15,23,31
+SWEEP_JOBS ?= 3
 sfdr-sweep: $(DEPS) layout
 	( echo "sfdr-sweep: SFDR against the input bin, extracted core in the whole circuit"; \
-	  echo "command: $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j 3"; \
+	  echo "command: $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j $(SWEEP_JOBS)"; \
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip layout benches || echo ' (with changes)')"; \
 	  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
-	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j 3 \
+	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j $(SWEEP_JOBS) \
 	    --out build/signoff/sfdr_sweep ) $(call RECORD,doc/records/sfdr_sweep.txt)
 	$(PYTHON) tools/plot_datasheet.py build/signoff sweep
 

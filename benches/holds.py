@@ -11,6 +11,20 @@ class HoldError(ValueError):
     """The phases did not give the edge or the hold end that a sample needs."""
 
 
+def check_start(tran, vdd):
+    """The run must start in track (review finding P1): ph1e high, ph2 low, X at a
+    track voltage. The operating point has a hold state too, which ngspice may find
+    without a word."""
+    ph1e, ph2 = tran["v(xth.ph1e)"][0], tran["v(xth.ph2)"][0]
+    x = [tran[f"v(xth.{n})"][0] for n in ("xp", "xn")]
+    if ph1e < 0.9 * vdd or ph2 > 0.1 * vdd:
+        raise HoldError(f"the run starts with ph1e at {ph1e:.2f} V and ph2 at {ph2:.2f} V, "
+                        "not in track")
+    if not all(vdd - 1.4 < v < vdd - 0.6 for v in x):
+        raise HoldError(f"the run starts with X at {x[0]:.3f}/{x[1]:.3f} V, not at a track "
+                        f"voltage (VDD - 1.4 to VDD - 0.6 V)")
+
+
 def sampling_edge(tran, vdd, near, window):
     """The one ph1e falling edge within window of the instant near."""
     edges = wave.crossings(tran.scale, tran["v(xth.ph1e)"], vdd / 2, "fall")
@@ -40,6 +54,7 @@ def read_time(tran, vdd, edge, period):
 def held_outputs(tran, vdd, clk_falls, period):
     """(edges, values): the sampling edge near each CLK fall, and the differential output
     read at the end of its hold (read_time). Raises HoldError as the functions above."""
+    check_start(tran, vdd)
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
     edges, values = [], []

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time, sampling_edge
+from holds import HoldError, check_start, read_time, sampling_edge
 from meas import raw, settle, wave
 
 T_SAMPLE = 87.55e-9  # the CLK falling edge whose sample is judged
@@ -18,6 +18,7 @@ def main():
     rises = wave.crossings(t, tran["v(xth.ph2)"], vdd / 2, "rise")
     # read delay of a normal period (TRK high): the sample before the judged one
     try:
+        check_start(tran, vdd)
         edge = sampling_edge(tran, vdd, T_SAMPLE, TCLK / 4)
         prev = sampling_edge(tran, vdd, T_SAMPLE - TCLK, TCLK / 4)
         t_read_prev = read_time(tran, vdd, prev, TCLK)

@@ -49,6 +49,13 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 * bank's input resistor, and gmin and source stepping fail on the clock generator's
 * latches.
 .options rshunt=1e12
+* The TRK and NR_EN latches hold either state while CLK is high, so the operating point
+* has a hold state too (PH2 high, X near 0.8 V): at ss_hot with the REQ delay in the
+* clock generator ngspice found only that state (Sparse) or none (KLU). .ic holds both
+* latches at the state TRK = NR_EN = 1 gives them through the operating point only.
+.if (vs0 == 1)
+.ic v(xth.xclk.trkl)={vdd} v(xth.xclk.nrl)={vdd}
+.endif
 .nodeset v(xth.vbn)=0.97 v(xth.vbnc)=1.38 v(xth.vbp)=2.34 v(xth.vbpc)=1.91 v(ibias)=1.4
 .nodeset v(xth.ph1)={vdd} v(xth.ph1b)=0 v(xth.ph1e)={vdd} v(xth.ph1eb)=0 v(xth.ph1r)=0
 + v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3

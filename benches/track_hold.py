@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, read_time, sampling_edge
+from holds import HoldError, check_start, read_time, sampling_edge
 from meas import raw, wave
 
 TCLK = 25e-9
@@ -17,6 +17,10 @@ def main():
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]
     errors, inputs, outputs, x_cm = [], [], [], []
+    try:
+        check_start(tran, vdd)
+    except HoldError as error:
+        sys.exit(f"track_hold: {error}")
     for clk_fall in SAMPLES:
         try:
             t_edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)

@@ -226,12 +226,17 @@ with slow MOS and the low passives, and its delay was lengthened (design notes, 
 | Hold OTA gain | 75.95 dB | ff, 85 C, 3.0 V | at least 70 |
 | Hold loop phase margin | 59.8 deg | ss, 85 C, 3.0 V, low passives | at least 55 |
 | CMFB phase margin | 64.5 deg | ff, 85 C, 3.0 V | at least 45 |
-| Clock: non-overlap gap | 0.526 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
-| Clock: ph1e lead | 0.339 ns | ss, 85 C, 3.0 V, low passives | at least 0.3 |
-| Clock: ph1r width | 2.698-3.736 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
-| Clock: ph1r's end to the sampling edge | 7.65 ns | ff, -40 C, 3.6 V, high passives | at least 6.4 |
+| Clock: non-overlap gap | 0.525 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
+| Clock: ph1e lead | 0.409 ns | ss, 85 C, 3.0 V, low passives | at least 0.3 |
+| Clock: ph1r width | 2.684-3.785 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
+| Clock: ph1r's end to the sampling edge | 7.14 ns | ff, -40 C, 3.6 V, high passives | at least 6.4 |
+| Clock: S_FB open before S_IN turns off (t_order) | 0.178 ns | ss, 85 C, 3.0 V, low passives | at least 0.1 |
 
-All from the schematic, `make crossings` of this step (after the mend).
+All from the schematic, `make crossings` of the corners step (after the mend), but the
+clock rows: the clock generator changed in the margins step (a longer hold at the slow
+corners, a longer ph1e lead), and its rows come from
+`signoff sim benches/crossings.toml clkgen --corner ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh`
+of that step; `doc/records/crossings.txt` holds the earlier clock's.
 
 ## The real-number model
 
@@ -339,7 +344,8 @@ the analog top and the other blocks as schematics.
 More make targets, each recorded in `doc/records/`: `make ron-sweep` (S_IN's
 on-resistance over VCM +- 0.5 V), `make crossings`, `make mismatch-offset`,
 `make extracted-margins`, `make pd-power` (supply power in power-down, CLK running and
-stopped) and `make ctrl-cases`. `make layout` writes the GDS into `build/` and the
+stopped), `make ctrl-cases` and `make sfdr-sweep` (SFDR against the input frequency on
+the extracted core, at tt and ss_cold). `make layout` writes the GDS into `build/` and the
 layout's PNG. After `make test`, `make datasheet` writes the results table into this
 README and the datasheet (`doc/datasheet.md`), and `make datasheet-plots` its plots.
 

@@ -281,3 +281,33 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     periods over the corners, against 40). The same reading showed that the post read
     every held output 0.1 ns before CLK rises, 1.3 ns or more ahead of the hold's end,
     so it now says so and no longer searches for the hold's end.
+
+## Margins before the rest is drawn
+
+1. **The held output was read before it had settled at the slow corners** (review
+   finding R9). The settle bench now also reads its full-scale step at a normal hold's
+   read time (holds.py's rule, 0.1 ns before ph2 ends, taken from the period before the
+   judged one): 0.319 mV left at ss_cold (read 9.58 ns after ph2's rise, final time
+   constant 1.02 ns), 0.233 mV at ss_hot, 0.016 mV at tt, while the settling row, judged
+   in an extended hold, passed at 8.47 ns. Cause: ph2 is CLK's low half less the phase
+   chain's delays, ~9.7 ns at ss. Fix: REQ reaches B, and so ph2's fall, through an
+   rppd-C delay (~1 ns at ss, R*C and MOS both slow there), and AD rises with A (LD2 a
+   NAND of ADX and AB), so the track gets back what the hold takes: ph2 ~1 ns longer
+   at ss, 0.112 mV at ss_cold and 0.083 mV at ss_hot (row read_settled, 0.2 mV).
+2. **The first cut of that fix put ph1r at 4.45 ns at ss_cold and ph1r's end 6.28 ns
+   before the sampling edge at ss_hot** (clkgen; rows 4 ns and 6.4 ns). Cause: ph1r
+   starts with AD, which now rose ~0.5 ns earlier, and ends with AR, which REQ's delay
+   made later. Fix: AR's rppd 186u -> 166u: ph1r 2.66-3.91 ns, its end at least
+   6.80 ns before the edge over the corners.
+3. **S_FB was fully open only 0.104 ns before S_IN began to turn off** at ss, 85 C,
+   3.0 V with the low passives (make crossings' corner; 0.040 ns with the old 10%/90%
+   thresholds). Cause: the ph1e lead is an rppd-C delay less inverters, shortest with
+   slow MOS and low R*C, and PH1B, one driver stage shorter than PH1, starts to move
+   first. Fix: the lead's rppd 31.7u -> 36u: 0.178 ns there (row clk_order, 0.1 ns);
+   the lead is 0.41-0.72 ns over corners and crossings.
+4. **A longer hold lowered the SFDR at ss_cold** (extracted core: 63.60 -> 63.40 dB,
+   ss_hot 64.5 -> 65.44 dB). Cause: the hold's read-time third harmonic was partly in
+   antiphase with the input's, which S_IN's transmission gate makes on the 50 Ohm source
+   (its ~0.8 pF of channel charge turns off at one end of the range). Fix: none on the
+   drawn core; a bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold (SFDR
+   attempts record).
