@@ -100,7 +100,9 @@ extracted-margins: $(DEPS) layout
 
 # SFDR against the input frequency, extracted core: odd bins of the 64-point record,
 # 1.875 to 19.375 MHz (31 is the last below fs/2), at tt and ss_cold (the row's worst);
-# SWEEP_JOBS runs at once, ~13 CPU-minutes each
+# SWEEP_JOBS runs at once, ~13 CPU-minutes each. The sfdr rows hold at bin 15 only, so
+# their misses at other bins are printed and the status recorded; a run that gives no
+# figure fails the plot, and so the target.
 SWEEP_BINS := 3,7,15,23,31
 SWEEP_JOBS ?= 3
 sfdr-sweep: $(DEPS) layout
@@ -109,7 +111,8 @@ sfdr-sweep: $(DEPS) layout
 	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip layout benches || echo ' (with changes)')"; \
 	  echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold --at bin=$(SWEEP_BINS) -j $(SWEEP_JOBS) \
-	    --out build/signoff/sfdr_sweep ) $(call RECORD,doc/records/sfdr_sweep.txt)
+	    --out build/signoff/sfdr_sweep; echo "signoff exit status $$?" ) \
+	  $(call RECORD,doc/records/sfdr_sweep.txt)
 	$(PYTHON) tools/plot_datasheet.py build/signoff sweep
 
 # datasheet PNGs from the results of make test

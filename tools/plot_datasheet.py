@@ -256,9 +256,10 @@ def sfdr_sweep(top):
     ax.axhline(SFDR_STRETCH, color="grey", ls=":", lw=1, label="stretch 70 dB")
     ax.set_ylabel("dB")
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=6, ncol=3, loc="lower left")
-    title = ("SFDR against input frequency, 2 Vppd, 40 MS/s, 64-point coherent records: "
-             "sfdr bench, extracted core (make sfdr-sweep)")
+    ax.legend(fontsize=6, ncol=2, loc="upper right")
+    ax.set_ylim(45, 125)
+    title = ("SFDR against input frequency, 2 Vppd, 40 MS/s, 64-point coherent records:\n"
+             "sfdr bench, extracted core in the whole circuit (make sfdr-sweep)")
     if missing:
         title += "\nno figure (failed run): " + ", ".join(missing)
     ax.set_title(title, fontsize=8)

@@ -139,7 +139,17 @@ sampling) on the extracted core; 0.520 and 1.292 on the schematic. Power at tt b
 generator 1.68 mW, 9.69 mW in all. In a scratch run on the schematic at ss_cold, the
 SFDR's third harmonic came from the input at the pins (S_IN's junctions load the 50 Ohm
 source), S_IN's drop and the hold in about equal parts (design notes, "Corners,
-crossings, the drawn core and CI's cost", entry 5).
+crossings, the drawn core and CI's cost", entry 5). Since then the hold lasts ~1 ns
+longer at the slow corners, so that the held output has settled when it is read (row
+read_settled), which left S_IN's input term as the limit at ss_cold; a bootstrapped
+S_IN, tried on the schematic only, raised the SFDR there by 7.5 dB (the SFDR attempts
+record in doc/records/).
+
+![SFDR against input frequency](doc/img/sfdr_sweep.png)
+
+`make sfdr-sweep`: the sfdr bench with the extracted core at five input frequencies, tt
+and ss_cold (doc/records/sfdr_sweep.txt); 69.4 dB at tt and 63.4 dB at ss_cold at
+9.375 MHz, 57.7 and 53.4 dB at 19.375 MHz.
 
 ![Whole circuit at typical](doc/img/sim_tt.png)
 

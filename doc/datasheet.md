@@ -222,6 +222,23 @@ Held output spectrum of the 64-point SFDR record at tt and ss_cold, whole circui
 the extracted core (`make datasheet-plots` from the CI run's sfdr bench). The worst spur
 is the third harmonic at every corner.
 
+![SFDR against input frequency](img/sfdr_sweep.png)
+
+SFDR against the input frequency, 2 Vppd, extracted core in the whole circuit
+(`make sfdr-sweep`, `doc/records/sfdr_sweep.txt`, commit 8eace53's circuit):
+
+| Input | 1.875 MHz | 4.375 MHz | 9.375 MHz | 14.375 MHz | 19.375 MHz |
+|---|---|---|---|---|---|
+| SFDR, tt | 79.0 dB | 77.1 dB | 69.4 dB | 63.1 dB | 57.7 dB |
+| SFDR, ss_cold | 75.7 dB | 70.5 dB | 63.4 dB | 58.0 dB | 53.4 dB |
+| X at the sampling edge, a side, tt | 5.4 mV | 12.5 mV | 26.9 mV | 41.4 mV | 56.2 mV |
+
+The third harmonic is the worst spur at every point. The track loop's residual on X
+grows in proportion to the input frequency, and above ~5 MHz the SFDR falls by about
+12 dB for each doubling of the frequency (9.375 to 19.375 MHz: 11.7 dB at tt, 10.0 dB at
+ss_cold); the specification binds the SFDR at 9.375 MHz only. The design's SFDR notes
+hold the mechanism and the noise ratio's trade against it.
+
 ![Model SNDR spectrum](img/model_sndr_spectrum.png)
 
 4096-point coherent record of the real-number model at 9.375 MHz, 2 Vppd, tt: SNDR

@@ -311,3 +311,14 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    (its ~0.8 pF of channel charge turns off at one end of the range). Fix: none on the
    drawn core; a bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold (SFDR
    attempts record).
+5. **With the REQ delay the whole circuit found no operating point at ss_hot**
+   (track_hold: gmin and source stepping failed, the transient fallback ended on NaN;
+   KLU). With ngspice's Sparse solver it converged, but in the hold state (PH2 high,
+   TRK's latch at 0, X at 0.82 V) with no note: a scratch op-only deck at each corner
+   and input level. Cause: the TRK and NR_EN latches hold either state while CLK is
+   high, so the fixture's guesses for the phases do not pick the track state; which
+   basin Newton lands in moved with small changes of the clock generator. Fix: `.ic`
+   holds both latches at VDD through the operating point (the state TRK = NR_EN = 1
+   gives them; left out for the startup bench's ramp from 0 V), and the posts of
+   settle, sfdr, track_hold and offset fail a run that starts outside track
+   (`check_start` in benches/holds.py, tested in tests/test_check_start.py).

@@ -167,3 +167,33 @@ n2 (logic at minimum, AR C 5u with R 210u, PH1/PH2 smaller) 497 uA, lead 0.33, p
 - ph1r at ff_cold is 2.58 ns against 2.5 (ss_cold 3.77): the RC corner spread leaves
   ~0.1 ns each side.
 - No layout.
+
+## Margins step: a longer hold at the slow corners, t_order
+
+Changes (ip/clkgen.spice): REQ = REQB through an rppd-C delay (rcdel, 40u/0.5u, C 5u x
+5u) in place of an inverter, so ph2 ends ~1 ns later at ss; LD2 a NAND of ADX and AB,
+so AD rises with A and falls after the lead's RC as before; AR's rppd 186u -> 166u; the
+lead's rppd 31.7u -> 36u. Nothing else, and no new output.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| t_gap_min_ns | 0.6586 | 0.8810 | 0.7277 | 0.4993 | >= 0.3 |
+| t_lead_ns | 0.5719 | 0.6665 | 0.6394 | 0.4879 | >= 0.3 |
+| t_ph1r_ns | 3.2214 | 3.8115 | 3.9118 | 2.6633 | 2.5-4 |
+| t_ph1r_end_ns | 7.6971 | 6.7992 | 7.1708 | 8.5436 | >= 6.4 |
+| t_order_ns | 0.3945 | 0.4320 | 0.4514 | 0.3478 | >= 0.1 |
+| i_vdd_ua | 513.69 | 447.39 | 438.35 | 592.88 | - |
+
+Runs: `signoff sim signoff/saplow.toml clkgen --corner tt,ss_hot,ss_cold,ff_cold`
+(which also ran each corner at the rows' two supply pairs: t_order 0.2811 ns at ff,
+85 C, 3.0 V, DVDD 1.32 V; 0.4975 ns at ss, -40 C, 3.6 V, DVDD 1.08 V), and
+`signoff sim benches/crossings.toml clkgen --corner ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh`
+(t_order 0.1776 ns at ss_hot_rclow, the least; lead 0.4088 ns there). The clock
+generator draws ~15 uA more at tt (513.7 against 498.6 uA), ~0.05 mW.
+
+t_order: from S_FB fully open to S_IN's first turn-off. S_FB is open once both its
+gates are past V_gs = 0 at either end of X's track range (PH1E below VDD - 1.15 V,
+PH1EB above VDD - 0.80 V), a whole threshold beyond turn-off; S_IN starts to turn off
+when PH1 leaves 90% or PH1B 10% of VDD, as its R_on and channel charge move from
+there. The former figure, with 10%/90% thresholds on S_FB's gates and the former clock
+generator, was 0.040 ns at ss_hot_rclow.

@@ -3,7 +3,7 @@
 Files: `benches/sfdr.sp` + `.py` (whole circuit, 64 held samples, coherent FFT; the
 deck's `bin` parameter sets the input to bin/64 of fs, 15 by default), `make sfdr-sweep`
 (`doc/records/sfdr_sweep.txt`, plot `doc/img/sfdr_sweep.png`), the attempts at the
-stretch row in `doc/records/sfdr_attempts.md`. The post prints HD2, HD3, the worst spur,
+stretch row in "SFDR stretch row: attempts". The post prints HD2, HD3, the worst spur,
 the aperture delay and `x_edge_pk_mv`, the peak differential voltage on X when S_FB
 opens (the track loop's residual, half of it a side).
 
@@ -50,4 +50,23 @@ only estimates.
 
 ## SFDR against the input frequency
 
-(make sfdr-sweep; figures in the record)
+`make sfdr-sweep` (doc/records/sfdr_sweep.txt: extracted core, commit 8eace53's circuit,
+tt and ss_cold, bins 3, 7, 15, 23 and 31):
+
+| f_in | SFDR tt | HD3 tt | X a side, tt | SFDR ss_cold | HD3 ss_cold | X a side, ss_cold |
+|---|---|---|---|---|---|---|
+| 1.875 MHz | 79.02 dB | -79.02 dBc | 5.4 mV | 75.75 dB | -75.75 dBc | 5.8 mV |
+| 4.375 MHz | 77.06 | -77.06 | 12.5 | 70.51 | -70.51 | 13.4 |
+| 9.375 MHz | 69.43 | -69.43 | 26.9 | 63.37 | -63.37 | 28.9 |
+| 14.375 MHz | 63.12 | -63.12 | 41.4 | 57.96 | -57.96 | 44.5 |
+| 19.375 MHz | 57.72 | -57.72 | 56.2 | 53.41 | -53.41 | 60.5 |
+
+- X's residual is linear in f_in (5.4 to 56 mV a side, ~2.9 mV/MHz at tt): twice the
+  9.375 MHz figure near fs/2, as the loop's tau predicts.
+- The third harmonic is the worst spur everywhere; HD2 stays below -92 dBc.
+- The SFDR falls 10-12 dB from 9.375 to 19.375 MHz. Which share of that is X's
+  residual through the pair and which is S_IN's input term was not split at the high
+  bins; the split at 9.375 MHz (ss_cold) puts X's term at -82.5 dBc, and the
+  bootstrapped S_IN of the attempts record would tell the two apart at 19.375 MHz.
+- The sfdr row (60 dB) holds at 9.375 MHz only. Near fs/2 the circuit gives 57.7 dB at
+  tt and 53.4 dB at ss_cold.
