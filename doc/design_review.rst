@@ -199,3 +199,21 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
        effect, each noiseless DC path its reason, beside its line; the comparison of
        every file with comments and docstrings removed showed no other change.
      - Reading the benches.
+   * - R9
+     - At ss the hold lasts ~9.7 ns and the output is read ~0.3 mV short of its final
+       value; the settling row, judged in an extended hold, passes.
+     - medium
+     - The settle bench also reads its step at a normal hold's read time; the clock
+       generator's REQ delay makes ph2 ~1 ns longer at ss while AD, rising with A,
+       keeps the track's length.
+     - Row read_settled (0.2 mV) at every corner; clkgen rows at every corner and
+       crossing.
+   * - P1
+     - The whole circuit's operating point has a hold state (the clock generator's
+       latches), which ngspice can find without a word.
+     - high
+     - ``.ic`` holds the TRK and NR_EN latches at their track values through the
+       operating point; the posts of settle, sfdr, track_hold and offset fail a run
+       that starts outside track.
+     - tests/test_check_start.py (the hold state fails); the track_hold run at ss_hot
+       that had found the hold state.

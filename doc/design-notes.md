@@ -293,24 +293,26 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    chain's delays, ~9.7 ns at ss. Fix: REQ reaches B, and so ph2's fall, through an
    rppd-C delay (~1 ns at ss, R*C and MOS both slow there), and AD rises with A (LD2 a
    NAND of ADX and AB), so the track gets back what the hold takes: ph2 ~1 ns longer
-   at ss, 0.112 mV at ss_cold and 0.083 mV at ss_hot (row read_settled, 0.2 mV).
+   at ss, 0.124 mV at ss_cold and 0.092 mV at ss_hot (row read_settled, 0.2 mV).
 2. **The first cut of that fix put ph1r at 4.45 ns at ss_cold and ph1r's end 6.28 ns
    before the sampling edge at ss_hot** (clkgen; rows 4 ns and 6.4 ns). Cause: ph1r
    starts with AD, which now rose ~0.5 ns earlier, and ends with AR, which REQ's delay
    made later. Fix: AR's rppd 186u -> 166u: ph1r 2.66-3.91 ns, its end at least
    6.80 ns before the edge over the corners.
 3. **S_FB was fully open only 0.104 ns before S_IN began to turn off** at ss, 85 C,
-   3.0 V with the low passives (make crossings' corner; 0.040 ns with the old 10%/90%
-   thresholds). Cause: the ph1e lead is an rppd-C delay less inverters, shortest with
-   slow MOS and low R*C, and PH1B, one driver stage shorter than PH1, starts to move
-   first. Fix: the lead's rppd 31.7u -> 36u: 0.178 ns there (row clk_order, 0.1 ns);
-   the lead is 0.41-0.72 ns over corners and crossings.
-4. **A longer hold lowered the SFDR at ss_cold** (extracted core: 63.60 -> 63.40 dB,
-   ss_hot 64.5 -> 65.44 dB). Cause: the hold's read-time third harmonic was partly in
-   antiphase with the input's, which S_IN's transmission gate makes on the 50 Ohm source
-   (its ~0.8 pF of channel charge turns off at one end of the range). Fix: none on the
-   drawn core; a bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold (SFDR
-   attempts record).
+   3.0 V with the low passives (make crossings' corner; 0.040 ns with the former clock
+   generator and 10%/90% thresholds). Cause: the ph1e lead is an rppd-C delay less
+   inverters, shortest with slow MOS and low R*C, while S_IN's gates start to move at
+   the very start of their edges. Fix: the lead's rppd 31.7u -> 36u: 0.178 ns there
+   (row clk_order, 0.1 ns); the lead is 0.41-0.72 ns over corners and crossings.
+4. **A longer hold did not raise the SFDR** (sfdr on the extracted core, 9.375 MHz:
+   tt 69.98 -> 69.43 dB, ss_hot 64.5 -> 64.66 dB, ss_cold 63.60 -> 63.37 dB, ff_cold
+   69.0 -> 69.05 dB). Cause: the hold's read-time third harmonic was partly in antiphase
+   with the input's, which S_IN's transmission gate makes on the 50 Ohm source (its PMOS
+   channel, ~0.8 pF by its gate area, turns off at the bottom of the range at ss). Fix:
+   none on the drawn core; the hold stays settled for row read_settled, and a
+   bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold ("SFDR stretch row:
+   attempts").
 5. **With the REQ delay the whole circuit found no operating point at ss_hot**
    (track_hold: gmin and source stepping failed, the transient fallback ended on NaN;
    KLU). With ngspice's Sparse solver it converged, but in the hold state (PH2 high,
