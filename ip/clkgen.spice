@@ -142,7 +142,8 @@ XLN NRH NRL NEN NENB VDD VSS saplow_clkgen_latch
 * minimum NAND
 XRQ CB TRKL REQB VDD VSS saplow_clkgen_nand2 wn=1u wp=1.5u
 * REQ late by an rppd-C delay: ph2 ends later, the held output settles longer
-* (R*C and MOS both slow at ss: ~0.8 ns there); REQ's fall reaches B long before PH1's
+* (R*C and MOS both slow at ss: ph2 ~0.9 ns longer there); REQ's fall reaches B long
+* before PH1's
 XRI REQB REQ VDD VSS saplow_clkgen_rcdel r_l=40u c_w=5u
 * ---- NON-OVERLAP ----
 * A = NOR(REQB, PH2'), B = NOR(REQ, PH1'), PH1', PH2' the loaded lines through 10k
