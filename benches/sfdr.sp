@@ -1,7 +1,10 @@
 * sfdr: whole-circuit SFDR, 64-point coherent record
 .include th_fixture.spice
 
-Vinp sigp vcm0 SIN(0 0.5 9.375meg 0 0 0)
+* bin: input cycles in the 64-point record (odd, coprime with 64); 15 is 9.375 MHz,
+* the sign-off row's; make sfdr-sweep sets others with --at bin=N
+.param bin=15
+Vinp sigp vcm0 SIN(0 0.5 {bin/(64*tclk)} 0 0 0)
 Einn sign vcm0 sigp vcm0 -1
 Vtrk trks 0 {dvdd}
 Vpd pds 0 0

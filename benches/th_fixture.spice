@@ -55,7 +55,8 @@ xth vddcore vddota vddbias vddclk 0 dvdd inp inn outp outn vcm ibias clk trk nr_
 + v(xth.ph1rb)={vdd} v(xth.ph2)=0 v(xth.ph2b)={vdd} v(xth.xp)=2.3 v(xth.xn)=2.3
 * With CLK high the TRK and NR_EN latches are closed, so the operating point is
 * bistable: gmin stepping left 1 of 4 mismatch seeds at ss_hot in the hold state (PH2
-* high, X floating) and 2 with no solution. Both latches are held at 1 (TRK and NR_EN
+* high, X floating) and 2 with no solution, and with the REQ delay the nominal ss_hot
+* run found only the hold state (or none with KLU). Both latches are held at 1 (TRK and NR_EN
 * high, as every bench starts) while the operating point is found, and released at
 * t = 0; the posts check the state the run starts from (holds.start_state).
 .ic v(xth.xclk.trkl)={vdd*vs0} v(xth.xclk.nrl)={vdd*vs0}

@@ -220,3 +220,26 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
        fingers average it: X's offset 1.5-2.1 mV sigma on the extracted core. The
        schematic's comment is corrected apart.
      - make extracted-offset beside make mismatch-offset (10 seeds at four corners).
+   * - R9
+     - At ss the hold lasts ~9.7 ns and the output is read ~0.3 mV short of its final
+       value; the settling row, judged in an extended hold, passes.
+     - medium
+     - The settle bench also reads its step at a normal hold's read time; the clock
+       generator's REQ delay makes ph2 ~1 ns longer at ss while AD, rising with A,
+       keeps the track's length.
+     - Row read_settled (0.2 mV) at every corner; clkgen rows at every corner and
+       crossing.
+   * - P1
+     - The whole circuit's operating point has a hold state through the clock
+       generator's TRK and NR_EN latches, closed while CLK is high: ngspice reached it
+       without a word (sfdr deck with an added source, tt; offset bench, ss_hot seed 2),
+       and five ss_hot mismatch seeds found no operating point at all.
+     - high
+     - The fixture holds both latches at 1 with ``.ic`` while the operating point is
+       found. Every whole-circuit post (track_hold, settle, sfdr, power, latch, offset)
+       checks the state its run starts from against the clocked circuit's own track
+       state two periods later (meas.start): ph1 high, ph2 low, X's common mode within
+       0.1 V, each supply current within 10%; pd_power checks its phases.
+     - Planted fault start_hold_state (the TRK latch held at 0, X at 0.16 V: fails
+       function_tt on the start check); tests/test_start.py; ``make
+       mismatch-offset`` with every ss_hot seed through.

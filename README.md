@@ -139,7 +139,17 @@ sampling) on the extracted core; 0.520 and 1.292 on the schematic. Power at tt b
 generator 1.68 mW, 9.69 mW in all. In a scratch run on the schematic at ss_cold, the
 SFDR's third harmonic came from the input at the pins (S_IN's junctions load the 50 Ohm
 source), S_IN's drop and the hold in about equal parts (design notes, "Corners,
-crossings, the drawn core and CI's cost", entry 5).
+crossings, the drawn core and CI's cost", entry 5). Since then the hold lasts ~1 ns
+longer at the slow corners, so that the held output has settled when it is read (row
+read_settled), which left S_IN's input term as the limit at ss_cold; a bootstrapped
+S_IN, tried on the schematic only, raised the SFDR there by 7.5 dB (the SFDR attempts
+record in doc/records/).
+
+![SFDR against input frequency](doc/img/sfdr_sweep.png)
+
+`make sfdr-sweep`: the sfdr bench with the extracted core at five input frequencies, tt
+and ss_cold (doc/records/sfdr_sweep.txt); 69.4 dB at tt and 63.4 dB at ss_cold at
+9.375 MHz, 57.7 and 53.4 dB at 19.375 MHz.
 
 ![Whole circuit at typical](doc/img/sim_tt.png)
 
@@ -231,12 +241,17 @@ with slow MOS and the low passives, and its delay was lengthened (design notes, 
 | Hold OTA gain | 75.95 dB | ff, 85 C, 3.0 V | at least 70 |
 | Hold loop phase margin | 59.8 deg | ss, 85 C, 3.0 V, low passives | at least 55 |
 | CMFB phase margin | 64.5 deg | ff, 85 C, 3.0 V | at least 45 |
-| Clock: non-overlap gap | 0.526 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
-| Clock: ph1e lead | 0.339 ns | ss, 85 C, 3.0 V, low passives | at least 0.3 |
-| Clock: ph1r width | 2.698-3.736 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
-| Clock: ph1r's end to the sampling edge | 7.65 ns | ff, -40 C, 3.6 V, high passives | at least 6.4 |
+| Clock: non-overlap gap | 0.525 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
+| Clock: ph1e lead | 0.409 ns | ss, 85 C, 3.0 V, low passives | at least 0.3 |
+| Clock: ph1r width | 2.684-3.785 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
+| Clock: ph1r's end to the sampling edge | 7.14 ns | ff, -40 C, 3.6 V, high passives | at least 6.4 |
+| Clock: S_FB open before S_IN turns off (t_order) | 0.178 ns | ss, 85 C, 3.0 V, low passives | at least 0.1 |
 
-All from the schematic, `make crossings` of this step (after the mend).
+All from the schematic, `make crossings` of the corners step (after the mend), but the
+clock rows: the clock generator changed in the margins step (a longer hold at the slow
+corners, a longer ph1e lead), and its rows come from
+`signoff sim benches/crossings.toml clkgen --corner ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh`
+of that step; `doc/records/crossings.txt` holds the earlier clock's.
 
 ## The real-number model
 
@@ -345,10 +360,12 @@ the analog top and the other blocks as schematics.
 More make targets, each recorded in `doc/records/`: `make ron-sweep` (S_IN's
 on-resistance over VCM +- 0.5 V), `make crossings`, `make mismatch-offset`,
 `make extracted-margins`, `make pd-power` (supply power in power-down, CLK running and
-stopped), `make ctrl-cases`, `make extracted-offset`, `make pair-form` (the pair's model
-forms, and a drawn finger and row extracted against their schematic) and `make
-extracted-prelayout` (the extracted rows with every device at `pre_layout=1`).
-`make layout` writes the GDS into `build/` and the layout's PNG. After `make test`, `make datasheet` writes the results table into this
+stopped), `make ctrl-cases`, `make sfdr-sweep` (SFDR against the input frequency on the
+extracted core, at tt and ss_cold), `make extracted-offset`, `make pair-form` (the pair's
+model forms, and a drawn finger and row extracted against their schematic) and `make
+extracted-prelayout` (the extracted rows with every device at `pre_layout=1`). `make
+layout` writes the GDS into `build/` and the layout's PNG. After `make test`, `make
+datasheet` writes the results table into this
 README and the datasheet (`doc/datasheet.md`), and `make datasheet-plots` its plots.
 
 The control logic needs Icarus Verilog (with ngspice's d_cosim library `ivlng`), Yosys

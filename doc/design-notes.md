@@ -304,7 +304,9 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    check, its track_hold post read a held error of 70 mV at tt. Holding the phases
    themselves, or the non-overlap latch's nodes, also found solutions but put the
    clamps' currents into the clock generator's operating point (7 uA against 30 uA at
-   ss_hot), which the current check then failed.
+   ss_hot), which the current check then failed. With the clock generator's REQ delay
+   (entry 13) the nominal ss_hot run also found only the hold state with Sparse, or no
+   solution with KLU, before the latches were held.
 2. **The merged pair's higher noise ratio (0.552 against 0.503, extracted, tt) was put
    down to gate capacitance; it is the gate resistance.** At pre_layout=0, the
    extraction's, one ng=16 device and its 16 fingers differ only there: the kit's
@@ -371,3 +373,32 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
 12. **The preamp's current at the end of ph1r read 303 uA of 980** (power bench, tt): read
    at ph1r's 90% point less 0.1 ns, it caught PH1RB's rise, which kicks the core's
    supply current from ~0.2 ns before ph1r's 90% point. Fix: read 0.3 ns before it.
+13. **The held output was read before it had settled at the slow corners** (review
+    finding R9). The settle bench now also reads its full-scale step at a normal hold's
+    read time (holds.py's rule, 0.1 ns before ph2 ends, taken from the period before the
+    judged one): 0.319 mV left at ss_cold (read 9.58 ns after ph2's rise, final time
+    constant 1.02 ns), 0.233 mV at ss_hot, 0.016 mV at tt, while the settling row, judged
+    in an extended hold, passed at 8.47 ns. Cause: ph2 is CLK's low half less the phase
+    chain's delays, ~9.7 ns at ss. Fix: REQ reaches B, and so ph2's fall, through an
+    rppd-C delay (~1 ns at ss, R*C and MOS both slow there), and AD rises with A (LD2 a
+    NAND of ADX and AB), so the track gets back what the hold takes: ph2 ~1 ns longer
+    at ss, 0.124 mV at ss_cold and 0.092 mV at ss_hot (row read_settled, 0.2 mV).
+14. **The first cut of that fix put ph1r at 4.45 ns at ss_cold and ph1r's end 6.28 ns
+    before the sampling edge at ss_hot** (clkgen; rows 4 ns and 6.4 ns). Cause: ph1r
+    starts with AD, which now rose ~0.5 ns earlier, and ends with AR, which REQ's delay
+    made later. Fix: AR's rppd 186u -> 166u: ph1r 2.66-3.91 ns, its end at least
+    6.80 ns before the edge over the corners.
+15. **S_FB was fully open only 0.104 ns before S_IN began to turn off** at ss, 85 C,
+    3.0 V with the low passives (make crossings' corner; 0.040 ns with the former clock
+    generator and 10%/90% thresholds). Cause: the ph1e lead is an rppd-C delay less
+    inverters, shortest with slow MOS and low R*C, while S_IN's gates start to move at
+    the very start of their edges. Fix: the lead's rppd 31.7u -> 36u: 0.178 ns there
+    (row clk_order, 0.1 ns); the lead is 0.41-0.72 ns over corners and crossings.
+16. **A longer hold did not raise the SFDR** (sfdr on the extracted core, 9.375 MHz:
+    tt 69.98 -> 69.43 dB, ss_hot 64.5 -> 64.66 dB, ss_cold 63.60 -> 63.37 dB, ff_cold
+    69.0 -> 69.05 dB). Cause: the hold's read-time third harmonic was partly in antiphase
+    with the input's, which S_IN's transmission gate makes on the 50 Ohm source (its PMOS
+    channel, ~0.8 pF by its gate area, turns off at the bottom of the range at ss). Fix:
+    none on the drawn core; the hold stays settled for row read_settled, and a
+    bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold ("SFDR stretch row:
+    attempts").
