@@ -65,8 +65,10 @@ capacitor on the pin, and its R_on moves 22-30 Ohm over the range (ron_sweep).
   50 Ohm source; what is left is the body effect and the junctions of the boot network.
 - Figures, schematic, ss_cold: 69.013 dB (HD3 -69.01 dBc, HD2 -101.3) against 61.558 dB
   (HD3 -61.56 dBc) for the same project without the change, both with attempt 1's
-  first-cut clock: +7.5 dB. `signoff sim signoff/saplow.toml sfdr --corner ss_cold` in
-  each copy.
+  first-cut clock: +7.5 dB. At ss_hot: 66.492 dB (HD3 -66.49 dBc) against 62.978 dB
+  (HD3 -62.98 dBc): +3.5 dB. `signoff sim signoff/saplow.toml sfdr --corner C` in each
+  copy (the ss_hot pair with the fixture's `.ic` of the latches, design notes, "Margins
+  before the rest is drawn", entry 5).
 - What limits it: the third harmonic still, at -69 dBc; attempt 3 asks whether it is
   the switch.
 
@@ -91,7 +93,7 @@ Three attempts missed 70 dB at ss_cold; per the plan of this step the work stops
   attempt 1 and 63.37 dB after it; attempt 1 is kept because the held output must be
   settled when it is read (row read_settled), not for the SFDR.
 - On the schematic, the bootstrapped S_IN gives 69.0 dB at ss_cold against 61.6 dB
-  with the transmission gate. The extracted core has read ~2 dB above the schematic at
+  with the transmission gate, and 66.5 against 63.0 dB at ss_hot. The extracted core has read ~2 dB above the schematic at
   ss_cold (63.4 against 61.6 dB), so a drawn bootstrap might reach 70 dB there; that is
   a guess until the switch is drawn, extracted and run.
 - Next: draw the bootstrapped switch in the core (8 small devices and a 1.5 pF boot
