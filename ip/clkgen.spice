@@ -124,7 +124,10 @@ XB2 B1 OUTB VP VN saplow_clkgen_inv wn={wnb} wp={wpb} ngn={ngnb} ngp={ngpb}
 * taps, minimum: B and CB time the phases
 XTB1 B BT1 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTB2 BT1 BT2 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
-XTC1 CB CBN VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
+* CB through a copy of REQ's rppd-C delay: the tail turns on as late after the CLK rise
+* as ph2 ends, so after the read at every corner (from CB itself it turned on 0.3-0.6 ns
+* before the read once REQ's delay lengthened ph2)
+XTC1 CB CBN VP VN saplow_clkgen_rcdel r_l=40u c_w=5u
 XTC2 CBN CBP VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 * QT = !B through CLK high, held while CB is low
 XLQ BT1 QT CBP CBN VP VN saplow_clkgen_latch

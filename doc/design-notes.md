@@ -402,3 +402,10 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     none on the drawn core; the hold stays settled for row read_settled, and a
     bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold ("SFDR stretch row:
     attempts").
+17. **The tail turned on 0.3-0.6 ns before the held output was read** once the two
+    changes of this step met (clkgen, every corner): the tail's on edge came from CB,
+    the CLK rise, while REQ's new rppd-C delay moved ph2's end, and so the read, later.
+    Cause: two edge paths from one CLK rise with different delays. Fix: the tail's
+    latch takes CB through a copy of REQ's rppd-C delay, so both move together; the
+    tail now turns on 0.39-0.72 ns after the read (row tail_on_after_read, 0.1 ns)
+    and is back on its lines 2.97-4.46 ns before ph1r ends.
