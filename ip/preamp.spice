@@ -5,7 +5,11 @@
 * ---- INPUT PAIR ----
 * one instance per half, to mismatch apart
 * 160u/0.45u, gm ~5.8 mS at 0.48 mA; 240u gave 15% more gm, 70 fF more on X and no
-* less noise; W*L 72 um2 for ~1 mV sigma(Vos)
+* less noise
+* sigma(Vos) ~4.7 mV at tt as one ng=16 instance a half: the kit draws its 3 nm
+* length mismatch once an instance, not by area (1.1 mV/nm at the gate at 0.45u);
+* W*L 72 um2 sets only the ~1.2 mV of the area-scaled draws. The drawn pair, 16
+* separate fingers a half, averages the length draw: ~1.6 mV on X
 .param wpair=160u lpair=0.45u ngpair=16
 XM1P YP XP TAIL VSS sg13_hv_nmos w={wpair} l={lpair} ng={ngpair}
 + ad={ngpair/2*wpair/ngpair*ext} pd={ngpair*(wpair/ngpair+ext)}
