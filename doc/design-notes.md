@@ -400,8 +400,8 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     with the input's, which S_IN's transmission gate makes on the 50 Ohm source (its PMOS
     channel, ~0.8 pF by its gate area, turns off at the bottom of the range at ss). Fix:
     none on the drawn core; the hold stays settled for row read_settled, and a
-    bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold ("SFDR stretch row:
-    attempts").
+    bootstrapped S_IN gave +7.5 dB on the schematic at ss_cold ("SFDR stretch row,
+    attempt 2 of 3").
 17. **The tail turned on 0.3-0.6 ns before the held output was read** once the two
     changes of this step met (clkgen, every corner): the tail's on edge came from CB,
     the CLK rise, while REQ's new rppd-C delay moved ph2's end, and so the read, later.

@@ -3,7 +3,7 @@
 Files: `benches/sfdr.sp` + `.py` (whole circuit, 64 held samples, coherent FFT; the
 deck's `bin` parameter sets the input to bin/64 of fs, 15 by default), `make sfdr-sweep`
 (`doc/records/sfdr_sweep.txt`, plot `doc/img/sfdr_sweep.png`), the attempts at the
-stretch row in "SFDR stretch row: attempts". The post prints HD2, HD3, the worst spur,
+stretch row in the three records "SFDR stretch row, attempt N of 3". The post prints HD2, HD3, the worst spur,
 the aperture delay and `x_edge_pk_mv`, the peak differential voltage on X when S_FB
 opens (the track loop's residual, half of it a side).
 
@@ -67,6 +67,6 @@ tt and ss_cold, bins 3, 7, 15, 23 and 31):
 - The SFDR falls 10-12 dB from 9.375 to 19.375 MHz. Which share of that is X's
   residual through the pair and which is S_IN's input term was not split at the high
   bins; the split at 9.375 MHz (ss_cold) puts X's term at -82.5 dBc, and the
-  bootstrapped S_IN of the attempts record would tell the two apart at 19.375 MHz.
+  bootstrapped S_IN of attempt 2 would tell the two apart at 19.375 MHz.
 - The sfdr row (60 dB) holds at 9.375 MHz only. Near fs/2 the circuit gives 57.7 dB at
   tt and 53.4 dB at ss_cold.
