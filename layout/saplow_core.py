@@ -197,7 +197,7 @@ def draw_pair(layout):
     d = Pen(layout, cell)
     pins = {}
 
-    width, height = 46.1, 29.0
+    width, height = 46.1, 34.0
 
     # ---- INPUT PAIR: CROSS-COUPLED QUAD ----
     # A B over B A, one ng=16 PCell a row, mirror-symmetric about x = 9.79; drains on
@@ -295,14 +295,13 @@ def draw_pair(layout):
     d.cut(VIA2, centre[0], feed_bar[0], centre[1], feed_bar[1])
 
     # ---- TAIL ----
-    # cascode next to the pair, so TAIL stays short
+    # cascode next to the pair, so TAIL stays short; gates on their straps (TGC, TG)
     tx = 21.5
     tail_line = (19.8, 21.0)
     tailm_line = (29.85, 31.05)
-    vbnc_line = (25.0, 26.2)
-    vbn_line = (36.5, 37.7)
-    vbnc_stub = (24.0, 25.0)
-    vbn_stub = (25.5, 26.5)
+    tgc_line = (25.0, 26.2)
+    tg_line = (36.5, 37.7)
+    tails_line = (39.0, 44.2)
     rows_y = [2.2, 7.8, 13.4, 19.0]
     for y in rows_y:
         casc = Row(d, tx, y, 40, 0.5, 10)
@@ -315,34 +314,74 @@ def draw_pair(layout):
         bias.strap(range(1, 10, 2), *t2)
         d.rect(METAL2, casc.strip(0), t1[0], bias.strip(10) + PAIR_STRIP, t1[1])
         d.rect(METAL2, tail_line[0], t2[0], casc.strip(9) + PAIR_STRIP, t2[1])
-        d.rect(METAL2, bias.strip(1), t2[0], width, t2[1])
-        d.cut(VIA1, width - 0.63, t2[0], width - 0.03, t2[1])
+        d.rect(METAL2, bias.strip(1), t2[0], bias.strip(10) + PAIR_STRIP, t2[1])
         d.cut(VIA2, tail_line[0], t2[0], tail_line[1], t2[1])
         d.cut(VIA2, tailm_line[0], t1[0], tailm_line[1], t1[1])
-        for row, line, first, last in ((casc, vbnc_line, 0, 9), (bias, vbn_line, 0, 9)):
-            my = row.gate_bar(first, last, below=True)
+        d.cut(VIA2, tails_line[0], t2[0], tails_line[1], t2[1])
+        for row, line in ((casc, tgc_line), (bias, tg_line)):
+            my = row.gate_bar(0, 9, below=True)
             d.rect(METAL2, line[0], my[0], line[1], my[1])
             d.cut(VIA1, line[0], my[0] - 0.005, line[1], my[1] + 0.005)
             d.cut(VIA2, line[0], my[0] - 0.005, line[1], my[1] + 0.005)
     tail_right = bias.strip(10) + PAIR_STRIP
-    d.rect(THICKOX, tx - 0.27, rows_y[0] - 0.9, tail_right + 0.27, rows_y[-1] + 4.52)
     bar_low = rows_y[0] - 0.53
+
+    # ---- TAIL SWITCH ----
+    # XMS, 80u/0.45u, a fifth row of 4u fingers over the tail: each tail row's TAILS
+    # track reaches it through one wide Metal3 collector (1 mA); its VSS track goes
+    # to the ring at both ends
+    sy = rows_y[-1] + 5.6
+    xms = Row(d, tx, sy, 80, 0.45, 20)
+    s1 = (sy + 0.3, sy + 1.7)
+    s2 = (sy + 2.3, sy + 3.7)
+    xms.strap(range(0, 21, 2), *s1)
+    xms.strap(range(1, 20, 2), *s2)
+    d.rect(METAL2, 2 * axis, s1[0], width, s1[1])
+    d.cut(VIA1, 2 * axis + 0.03, s1[0], 2 * axis + 0.63, s1[1])
+    d.cut(VIA1, width - 0.63, s1[0], width - 0.03, s1[1])
+    d.rect(METAL2, xms.strip(1), s2[0], tails_line[1], s2[1])
+    d.rect(METAL3, tails_line[0], rows_y[0] + 2.3, tails_line[1], s2[1])
+    d.cut(VIA2, tails_line[0], s2[0], tails_line[1], s2[1])
+    # PTS from the gate bar under the row to the edge, clear of the pair
+    my = xms.gate_bar(0, 19, below=True)
+    pts_track = (my[0] - 0.1, my[1] + 0.1)
+    gx = xms.gate(19)
+    d.rect(METAL2, gx, pts_track[0], width, pts_track[1])
+    d.cut(VIA1, gx, my[0] - 0.005, gx + 0.45, my[1] + 0.005)
+
+    # gate switches XMSGC, XMSG at the straps' upper ends: strap | drain | gate | source,
+    # gates joined by a Metal1 PTG bar; VBT leaves beside its switch, VBTC above it
+    gy = sy + 4.8
+    pad = (gy + 0.1, gy + 0.9)
+    ptg_track = (gy + 1.15, gy + 1.65)
+    vbtc_track = (gy + 2.2, gy + 3.0)
+    switches = []
+    for line in (tgc_line, tg_line):
+        sw = Row(d, line[1] + 0.2, gy, 1, 0.45, 1)
+        sw.strap([0, 1], *pad)
+        d.rect(METAL3, line[0], bar_low, line[1], pad[1])
+        d.rect(METAL2, line[0], pad[0], sw.strip(0) + PAIR_STRIP + 0.005, pad[1])
+        d.cut(VIA2, line[0], pad[0], line[1], pad[1])
+        switches.append((sw, sw.gate_bar(0, 0, below=False)))
+    (swc, my_c), (swt, _) = switches
+    d.rect(METAL2, swt.strip(1) - 0.005, pad[0], width, pad[1])
+    d.rect(METAL2, swc.strip(1) - 0.05, pad[0], swc.strip(1) + PAIR_STRIP + 0.05, vbtc_track[1])
+    d.rect(METAL2, swc.strip(1) - 0.05, vbtc_track[0], width, vbtc_track[1])
+    ptg_end = width - 1.2
+    d.rect(METAL1, swc.gate(0), my_c[0], ptg_end, my_c[1])
+    d.cut(VIA1, ptg_end - 0.5, my_c[0] - 0.005, ptg_end, my_c[1] + 0.005)
+    d.rect(METAL2, ptg_end - 0.5, ptg_track[0], width, ptg_track[1])
+    d.rect(THICKOX, tx - 0.27, rows_y[0] - 0.9, tail_right + 0.27, gy + 1.7)
+
     d.rect(METAL3, tail_line[0], rows_y[0] + 2.3, tail_line[1], height)
     d.rect(METAL3, tailm_line[0], rows_y[0] + 0.3, tailm_line[1], height)
-    d.rect(METAL3, vbnc_line[0], bar_low, vbnc_line[1], vbnc_stub[1])
-    d.rect(METAL3, vbn_line[0], bar_low, vbn_line[1], vbn_stub[1])
     d.rect(METAL2, centre[0], feed_bar[0], tail_line[1], feed_bar[1])
     d.cut(VIA2, tail_line[0], feed_bar[0], tail_line[1], feed_bar[1])
-    d.rect(METAL2, vbnc_line[0], vbnc_stub[0], width, vbnc_stub[1])
-    d.rect(METAL2, vbn_line[0], vbn_stub[0], width, vbn_stub[1])
-    d.cut(VIA2, vbnc_line[0], vbnc_stub[0], vbnc_line[1], vbnc_stub[1])
-    d.cut(VIA2, vbn_line[0], vbn_stub[0], vbn_line[1], vbn_stub[1])
     pins["TAIL"] = [(METAL3, db.DBox(tail_line[0], height - 1.0, tail_line[1], height))]
     pins["TAILM"] = [(METAL3, db.DBox(tailm_line[0], height - 1.0, tailm_line[1], height))]
-    pins["VBNC"] = [(METAL2, db.DBox(width - 1.0, vbnc_stub[0], width, vbnc_stub[1]))]
-    pins["VBN"] = [(METAL2, db.DBox(width - 1.0, vbn_stub[0], width, vbn_stub[1]))]
-    vss_track = (rows_y[1] + 2.3, rows_y[1] + 3.7)
-    pins["VSS"] = [(METAL2, db.DBox(width - 1.0, vss_track[0] + 0.2, width, vss_track[1] - 0.2))]
+    for net, track in (("VBT", pad), ("VBTC", vbtc_track), ("PTG", ptg_track), ("PTS", pts_track)):
+        pins[net] = [(METAL2, db.DBox(width - 1.0, track[0], width, track[1]))]
+    pins["VSS"] = [(METAL2, db.DBox(width - 1.0, s1[0] + 0.2, width, s1[1] - 0.2))]
 
     # the bar between pair and tail mirrors the ring's left side about the
     # pair's axis, so XN's side line sees what XP's sees
@@ -821,8 +860,8 @@ Y_X_STUB = (186.0, 188.0)    # TopMetal1 X branch to S_FB and the side edge
 Y_W = (196.5, 197.5)         # Metal4 W to the S_BY/S_FB junction
 Y_X_JOG = (199.0, 201.0)     # TopMetal1 X jog to the pair's gate pin
 Y_PAIR = 203.0
-Y_YN, Y_YP, Y_WN = (234.5, 235.5), (236.5, 237.5), (238.5, 239.5)   # Metal4 tracks of the Y band
-Y_RES = 241.0
+Y_YN, Y_YP, Y_WN = (239.5, 240.5), (241.5, 242.5), (243.5, 244.5)   # Metal4 tracks of the Y band
+Y_RES = 246.0
 TRUNK_VSS = ((0.0, 2.5), (CELL_WIDTH - 2.5, CELL_WIDTH))     # Metal3
 TRUNK_VDD = ((3.5, 6.0), (CELL_WIDTH - 6.0, CELL_WIDTH - 3.5))
 S_FB_GAP = 20.0         # axis to the S_FB cells' inner edge
@@ -832,6 +871,10 @@ BUS = {"PH1EB": 0, "PH1E": 1, "PH1RB": 2, "PH1R": 3, "PH2B": 4, "PH2": 5, "PH1B"
 UPPER = {"PH1EB": 0, "PH1E": 1, "PH1RB": 2, "PH1R": 3, "PH2B": 4, "PH2": 5}
 RISERS_LEFT = {"PH2": -51.0, "PH2B": -52.8, "PH1R": -54.6, "PH1RB": -56.4, "PH1E": -58.2, "PH1EB": -60.0}
 RISERS_RIGHT = {"PH1R": 40.0, "PH1RB": 41.8, "PH1E": 43.6, "PH1EB": 45.4}
+# the tail switch's phases: riser, Metal2 lane under the VSS trunk where XN's stub
+# crosses (the trunk shields them from X), its lower and upper jogs, upper riser
+TAIL_PHASES = {"PTS": (-49.2, (0.3, 0.8), (181.8, 182.4), (191.8, 192.4), (7.0, 8.0)),
+               "PTG": (-47.4, (1.3, 1.8), (182.9, 183.5), (190.7, 191.3), (9.0, 10.0))}
 
 
 def bus_y(net):
@@ -1100,14 +1143,29 @@ def draw_core(layout):
         pen.cut(VIA2, joint - 1.0, col_top - 3.7, joint + 1.0, col_top)
         labels.append((net, METAL3, db.DBox(joint - 1.0, Y_W[0] - 1.5, joint + 1.0, Y_W[0] - 0.5), False))
 
-    # ---- pair bias and VSS out to the left edge
-    for net in ("VBN", "VBNC", "VSS"):
+    # ---- tail bias and VSS out to the left edge
+    for net in ("VBT", "VBTC", "VSS"):
         pin = pre.pin(net)
         r(METAL2, 0, pin.bottom, pin.right, pin.top)
         if net == "VSS":
             pen.cut(VIA2, TRUNK_VSS[0][0], pin.bottom, TRUNK_VSS[0][1], pin.top)
         else:
             labels.append((net, METAL2, db.DBox(0, pin.bottom, 1.0, pin.top), True))
+
+    # ---- tail switch phases: up from the bottom edge beside the phase risers
+    for net, (dx, lane, low, high, up) in TAIL_PHASES.items():
+        x1, x2 = a + dx, a + dx + 1.0
+        pin = pre.pin(net)
+        r(METAL3, x1, 0, x2, low[1])
+        pen.cut(VIA2, x1, low[0], x2, low[1])
+        r(METAL2, lane[0], low[0], x2, low[1])
+        r(METAL2, lane[0], low[0], lane[1], high[1])
+        r(METAL2, lane[0], high[0], up[1], high[1])
+        pen.cut(VIA2, up[0], high[0], up[1], high[1])
+        r(METAL3, up[0], high[0], up[1], pin.top)
+        pen.cut(VIA2, up[0], pin.bottom, up[1], pin.top)
+        r(METAL2, up[0], pin.bottom, pin.right, pin.top)
+        labels.append((net, METAL3, db.DBox(x1, 0, x2, 1.0), True))
     for net in ("TAIL", "TAILM"):
         pin = pre.pin(net)
         r(METAL3, pin.left, pin.bottom, pin.right, pin.top)
