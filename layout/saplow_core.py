@@ -871,10 +871,12 @@ BUS = {"PH1EB": 0, "PH1E": 1, "PH1RB": 2, "PH1R": 3, "PH2B": 4, "PH2": 5, "PH1B"
 UPPER = {"PH1EB": 0, "PH1E": 1, "PH1RB": 2, "PH1R": 3, "PH2B": 4, "PH2": 5}
 RISERS_LEFT = {"PH2": -51.0, "PH2B": -52.8, "PH1R": -54.6, "PH1RB": -56.4, "PH1E": -58.2, "PH1EB": -60.0}
 RISERS_RIGHT = {"PH1R": 40.0, "PH1RB": 41.8, "PH1E": 43.6, "PH1EB": 45.4}
-# the tail switch's phases: riser, Metal2 lane under the VSS trunk where XN's stub
-# crosses (the trunk shields them from X), its lower and upper jogs, upper riser
-TAIL_PHASES = {"PTS": (-49.2, (0.3, 0.8), (181.8, 182.4), (191.8, 192.4), (7.0, 8.0)),
-               "PTG": (-47.4, (1.3, 1.8), (182.9, 183.5), (190.7, 191.3), (9.0, 10.0))}
+# the tail switch's phases: riser, Metal2 lane under the VDD trunk where XN's stub
+# crosses (the trunk shields them from X), its lower and upper jogs (the upper ones
+# 8 um clear of the stub), upper riser
+TAIL_PHASES = {"PTS": (-49.2, (3.75, 4.25), (150.0, 150.6), (197.6, 198.2), (6.4, 7.2)),
+               "PTG": (-47.4, (4.65, 5.15), (151.0, 151.6), (196.6, 197.2), (7.7, 8.5))}
+LANES_CLEAR = 5.45      # upper left VDD rail's start, clear of the lanes
 
 
 def bus_y(net):
@@ -1061,10 +1063,12 @@ def draw_core(layout):
         y1, y2 = pads[0].bottom, pads[0].top
         x1, x2 = min(p.left for p in pads), max(p.right for p in pads)
         if side == 0:
-            r(METAL2, TRUNK_VDD[0][0], y1, x2, y2)
+            # on the left, only the trunk's inner edge: the tail phases' lanes pass under it
+            r(METAL2, LANES_CLEAR, y1, x2, y2)
+            pen.cut(VIA2, LANES_CLEAR, y1, TRUNK_VDD[0][1], y2)
         else:
             r(METAL2, x1, y1, TRUNK_VDD[1][1], y2)
-        pen.cut(VIA2, TRUNK_VDD[side][0], y1, TRUNK_VDD[side][1], y2)
+            pen.cut(VIA2, TRUNK_VDD[1][0], y1, TRUNK_VDD[1][1], y2)
         tap = (Y_UPPER + 0.72, Y_UPPER + 1.52)
         if side == 0:
             r(METAL1, TRUNK_VSS[0][0], tap[0], x2, tap[1])
