@@ -151,17 +151,25 @@ clone of CI's final run.
 ![saplow_core, drawn](doc/img/saplow_core_layout.png)
 
 `layout/saplow_core.py` (one klayout.db script, run by `$PYTHON_EXE`) places the kit's
-PCells and draws every wire of `saplow_core`: 136 x 253 um, 34 439 um2, zero DRC errors
-in the kit's deck and an LVS match (52 devices, 18 ports) in CI's sign-off run. From the
-bottom: the phase bus and the pins, the switch band (S_IN, S_FL, S_OR), the Cs array
-(eight 250 fF units in common centroid, a ring of 16 dummies), the small switches
-(S_FB, S_BY, S_YS), the pair as a cross-coupled quad over its cascoded tail, and R_L
-and R_FB as one row of interleaved rppd segments with dummies. X runs on TopMetal1,
-mirrored between the sides and away from the phase lines.
+PCells and draws every wire of `saplow_core`: 136 x 258 um, 35 119 um2, zero DRC errors
+in the kit's deck and an LVS match (55 devices, 20 ports) (`signoff run
+signoff/saplow_core.toml --only drc,lvs` on this layout; CI's whole run has not been made
+on it). From the bottom: the phase bus and the pins, the switch band (S_IN, S_FL, S_OR),
+the Cs array (eight 250 fF units in common centroid, a ring of 16 dummies), the small
+switches (S_FB, S_BY, S_YS), the pair as a cross-coupled quad beside its cascoded tail,
+the tail's source switch XMS as a fifth row over the tail (80 um in 20 fingers of 4 um;
+every tail row's TAILS track meets it on one 5 um Metal3 collector) with the gate
+switches at the upper ends of the tail's gate straps, and R_L and R_FB as one row of
+interleaved rppd segments with dummies. X runs on TopMetal1, mirrored between the sides
+and away from the phase lines. VBT and VBTC come in at the left edge; PTS and PTG at the
+bottom edge beside the phase risers, and they pass XN's TopMetal1 stub in Metal2 lanes
+under the VDD trunk.
 
-Magic's C-only extraction (`signoff extract`, `make layout`) puts 75.8 fF on XP and
-75.9 fF on XN (0.16 fF apart), 169 fF on each P (77 fF of it to the input inside S_IN)
-and 1238 fF of wiring in all. Signoff simulates that netlist with each device's
+Magic's C-only extraction (`signoff extract`, `make layout`, this layout) puts 75.7 fF on
+XP and 75.9 fF on XN (0.18 fF apart), 169 fF on each P (77 fF of it to the input inside
+S_IN) and 1334 fF of wiring in all. The tail's nets: TAILS 42.8 fF, TG 46.5 fF, TGC
+29.7 fF; PTS 57.5 fF and PTG 45.8 fF (17.2 fF of it between them), of which 0.003 and
+0.013 fF reach XN and none XP. Signoff simulates that netlist with each device's
 parallel fingers merged into one multi-finger device (`layout/merge_fingers.py`), but
 for the pair's, whose multi-finger model differs from its fingers in parallel (the
 design notes, "Corners, crossings, the drawn core and CI's cost", entry 3). At ss_cold, the SFDR row's worst corner,

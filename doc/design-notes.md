@@ -321,3 +321,13 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
 7. **The preamp's current at the end of ph1r read 303 uA of 980** (power bench, tt): read
    at ph1r's 90% point less 0.1 ns, it caught PH1RB's rise, which kicks the core's
    supply current from ~0.2 ns before ph1r's 90% point. Fix: read 0.3 ns before it.
+8. **The redrawn core's first cut coupled PTG 0.136 fF and PTS 0.056 fF into XN** and
+   neither into XP (Magic's extraction, `make layout`). PTS and PTG come up the left
+   side, which XN's TopMetal1 stub crosses to its edge pin; the first cut passed the
+   stub in Metal2 lanes under the VSS trunk, but its jogs into and out of the lanes ran
+   2.5-3.6 um beside the stub. At 3.3 V, 0.136 fF is 0.45 fC on XN when the tail turns
+   off after the sampling edge, ~0.45 mV of differential offset by Q/Cs (an estimate,
+   not simulated). Fix: the lanes run under the VDD trunk, entered 35 um below the stub
+   and left 8.6 um above it (the upper left VDD rail now starts at the trunk's inner
+   edge to let them pass): 0.013 fF from PTG and 0.003 fF from PTS, against the 0.034
+   fF that PH2B already had.
