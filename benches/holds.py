@@ -9,9 +9,10 @@ from meas.start import StartError, check_start
 # their edges, ~0.3 ns before their 50% points on the slower edges
 READ_EARLY = 0.1e-9
 
-# late track of the third period (CLK high from 50 to 62.5 ns): the clocked circuit's
-# own track state, to which the operating point must agree
-T_START_REF = 60e-9
+# the end of the third track (CLK falls at 62.5 ns): the clocked circuit's own track
+# state, to which the operating point must agree. At 60 ns, ph1r's rppd-C node still
+# held its inverter half on at ss_hot (68 uA more in the clock generator than in DC).
+T_START_REF = 62.4e-9
 SUPPLIES = ("vddcore", "vddota", "vddbias", "vddclk")
 
 

@@ -297,8 +297,9 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    solution by dynamic gmin stepping and releases the latches at t = 0 (offset bench,
    ss_hot, 10 seeds: every run started in track, X's common mode 21-25 mV below its
    clocked value, as at tt). Every whole-circuit post now checks the state its run
-   starts from against the state two periods later, at the same point of track
-   (meas.start): ph1 high, ph2 low, X's common mode within 0.1 V and each supply
+   starts from against the state at the end of the third track (meas.start, 62.4 ns;
+   at 60 ns ph1r's rppd-C node still held its inverter half on at ss_hot, 68 uA that
+   the DC solution does not draw): ph1 high, ph2 low, X's common mode within 0.1 V and each supply
    current within 10% (or 20 uA). The run with the TRK latch held at 0, X at 0.16 V and
    the outputs at 0 V instead (planted fault start_hold_state) fails on it; without the
    check, its track_hold post read a held error of 70 mV at tt. Holding the phases
