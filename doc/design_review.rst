@@ -1,10 +1,11 @@
 Saplow design review
 ====================
 
-Three reviews broke the plan and the design: the review of the architecture plan (B, L,
+Four reviews broke the plan and the design: the review of the architecture plan (B, L,
 O: budgets, limits and mode changes, ordinary operation), a second review of the plan
-(S1-S4), and the review of the first circuit with the plan of the corners, layout, model
-and logic steps (R1-R7). Each row is one failing case with its severity, what was done
+(S1-S4), the review of the first circuit with the plan of the corners, layout, model
+and logic steps (R1-R7), and the review of the drawn core, the model and the logic with
+the plan of the margins step (M1-M3, P1, R8-R13). Each row is one failing case with its severity, what was done
 and the test or run that shows it. Severity: high where a row of the specification or
 the whole circuit's function fails, medium where a margin or a bench would mislead, low
 where only a design target moves. Runs are ``signoff sim signoff/saplow.toml BENCH
@@ -243,3 +244,52 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - Planted fault start_hold_state (the TRK latch held at 0, X at 0.16 V: fails
        function_tt on the start check); tests/test_start.py; ``make
        mismatch-offset`` with every ss_hot seed through.
+   * - M3
+     - Five of ten mismatch seeds at ss_hot found no whole-circuit operating point, so
+       the whole circuit was never shown under mismatch there.
+     - medium
+     - The cause was P1: the fixture's latches held at 1 while the operating point is
+       found bring every seed through.
+     - ``make mismatch-offset`` (doc/records/mismatch_offset.txt): ten seeds at each
+       corner, ss_hot included; ``make extracted-offset`` on the drawn core.
+   * - R8
+     - The preamp tail switched off in hold on the shared lines pulls ~80 fC from VBN
+       and leaves the OTA's tail 35-40% low through the hold.
+     - high
+     - The tail has a bias unit of its own in the bank (branch T, lines VBT and VBTC);
+       PTG isolates its gates, then PTS cuts its source, and on again in reverse, both
+       from a section of the clock generator of their own (off after the hold starts,
+       on after the read, kept on through a long hold). The core was redrawn with the
+       source switch and the gate switches.
+     - Rows tail_ota_hold (OTA tail at its lowest in hold, at least 0.95 of its track
+       value), tail_preamp_ph1r (preamp tail at ph1r's end, at least 0.95),
+       tail_on_after_read (0.1 ns) and power_margin (9.0 mW at tt); settle and sfdr
+       at every corner; ``make extracted-margins``.
+   * - R10
+     - With the OTA and the bias bank drawn, their extracted settle and startup runs at
+       four corners take CI over 160 CPU-minutes.
+     - medium
+     - Planned for the next step ("Saplow CI cost", plan): the bank's start-up on a
+       short deck of its own, the OTA's fingers merged but the pair's with the move
+       shown, at most 8 simulations at once.
+     - The CPU-by-bench table of the final CI run.
+   * - R11
+     - Taking 0.69 mW from the OTA's output stage costs ~9 degrees of hold phase
+       margin.
+     - medium
+     - The OTA is unchanged: the power margin comes from the preamp tail alone.
+     - Rows hold_pm and hold_pm_mc at every corner.
+   * - R12
+     - Drawing the OTA and the bias bank before the tail's bias lines and the hold's
+       speed at the slow corners are settled would draw them twice.
+     - low
+     - This step settles both; only the core was redrawn.
+     - -
+   * - R13
+     - A single-shot hold of 128 periods with the tail off would leave ~1 V across the
+       off S_FB into X.
+     - medium
+     - The tail stays on through every period of a long hold: TRK low at a hold's start
+       keeps it on, and a latch keeps it on while CLK rises inside the hold.
+     - The settle bench's extended hold (TRK low) at every corner: row settling; the
+       startup bench's single-shot hold: row ctrl_valid_err.
