@@ -351,10 +351,12 @@ def draw_pair(layout):
     d.cut(VIA1, gx, my[0] - 0.005, gx + 0.45, my[1] + 0.005)
 
     # gate switches XMSGC, XMSG at the straps' upper ends: strap | drain | gate | source,
-    # gates joined by a Metal1 PTG bar; VBT leaves beside its switch, VBTC above it
+    # gates joined by a Metal1 PTG bar; VBT leaves beside its switch, VBTC above it,
+    # PTG under both, beside PTS
     gy = sy + 4.8
     pad = (gy + 0.1, gy + 0.9)
-    ptg_track = (gy + 1.15, gy + 1.65)
+    ptg_track = (rows_y[-1] + 4.05, rows_y[-1] + 4.55)
+    ptg_line = (width - 1.65, width - 0.95)
     vbtc_track = (gy + 2.2, gy + 3.0)
     switches = []
     for line in (tgc_line, tg_line):
@@ -368,10 +370,14 @@ def draw_pair(layout):
     d.rect(METAL2, swt.strip(1) - 0.005, pad[0], width, pad[1])
     d.rect(METAL2, swc.strip(1) - 0.05, pad[0], swc.strip(1) + PAIR_STRIP + 0.05, vbtc_track[1])
     d.rect(METAL2, swc.strip(1) - 0.05, vbtc_track[0], width, vbtc_track[1])
-    ptg_end = width - 1.2
-    d.rect(METAL1, swc.gate(0), my_c[0], ptg_end, my_c[1])
-    d.cut(VIA1, ptg_end - 0.5, my_c[0] - 0.005, ptg_end, my_c[1] + 0.005)
-    d.rect(METAL2, ptg_end - 0.5, ptg_track[0], width, ptg_track[1])
+    # PTG down the outer side to beside PTS: along VBT it put 5 fF on the line
+    d.rect(METAL1, swc.gate(0), my_c[0], ptg_line[1], my_c[1])
+    d.rect(METAL2, ptg_line[0], my_c[0] - 0.1, ptg_line[1], my_c[1] + 0.1)
+    d.cut(VIA1, ptg_line[0], my_c[0] - 0.005, ptg_line[1], my_c[1] + 0.005)
+    d.cut(VIA2, ptg_line[0], my_c[0] - 0.1, ptg_line[1], my_c[1] + 0.1)
+    d.rect(METAL3, ptg_line[0], ptg_track[0], ptg_line[1], my_c[1] + 0.1)
+    d.rect(METAL2, ptg_line[0], ptg_track[0], width, ptg_track[1])
+    d.cut(VIA2, ptg_line[0], ptg_track[0], ptg_line[1], ptg_track[1])
     d.rect(THICKOX, tx - 0.27, rows_y[0] - 0.9, tail_right + 0.27, gy + 1.7)
 
     d.rect(METAL3, tail_line[0], rows_y[0] + 2.3, tail_line[1], height)
