@@ -167,9 +167,9 @@ under the VDD trunk.
 
 Magic's C-only extraction (`signoff extract`, `make layout`, this layout) puts 75.7 fF on
 XP and 75.9 fF on XN (0.18 fF apart), 169 fF on each P (77 fF of it to the input inside
-S_IN) and 1334 fF of wiring in all. The tail's nets: TAILS 42.8 fF, TG 46.5 fF, TGC
-29.7 fF; PTS 57.5 fF and PTG 45.8 fF (17.2 fF of it between them), of which 0.003 and
-0.013 fF reach XN and none XP. Signoff simulates that netlist with each device's
+S_IN) and 1332 fF of wiring in all. The tail's nets: TAILS 43.6 fF, TG 46.5 fF, TGC
+29.7 fF; PTS 59.2 fF and PTG 43.7 fF (19.8 fF of it between them), of which 0.003 and
+0.013 fF reach XN and none XP; PTG reaches VBT with 0.46 fF. Signoff simulates that netlist with each device's
 parallel fingers merged into one multi-finger device (`layout/merge_fingers.py`), but
 for the pair's, whose multi-finger model differs from its fingers in parallel (the
 design notes, "Corners, crossings, the drawn core and CI's cost", entry 3). At ss_cold, the SFDR row's worst corner,
@@ -177,6 +177,11 @@ merging moved the SFDR by 0.03 dB (scratch runs of the sfdr bench on the extract
 at reltol 3e-4: 63.921 dB with every finger, 63.952 dB merged) and cut the run from 26.8
 to about 16 CPU-minutes. Magic renumbers the devices, so on the extracted core
 track_noise can't group its sources by block: their shares print as share_other.
+
+Runs on this layout with the extracted core (`signoff sim signoff/saplow_core.toml BENCH
+--corner C`; the tail notes, "The drawn core"): power 8.801 mW at tt, noise ratio 0.5037
+at tt, settling 8.460 ns at ss_cold, SFDR 69.848 dB at tt and 63.500 dB at ss_cold. The
+result tables above and the margins below are CI's runs of the previous layout.
 
 ## Margins on the extracted core
 

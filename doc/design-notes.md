@@ -331,3 +331,12 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    and left 8.6 um above it (the upper left VDD rail now starts at the trunk's inner
    edge to let them pass): 0.013 fF from PTG and 0.003 fF from PTS, against the 0.034
    fF that PH2B already had.
+9. **With the redrawn core the preamp's tail came back 3% high at the next sampling edge**
+   (power bench on the extracted core, tt: 1015 uA at the edge, against 989 uA in the
+   extracted core's DC operating point, preamp_loop; the core drew 0.05 mW more than
+   the schematic's). PTG's Metal2 ran 24 um along VBT's at 0.25 um (5.1 fF, and 2.4 fF
+   to VBTC): PTG's rise after the read, with the tail's gates rejoined to their lines,
+   put ~17 fC on VBT's 0.5 pF, which branch T takes nanoseconds to draw back. Fix: PTG
+   leaves the tail beside PTS, with VSS between the clock lines and the bias lines
+   (0.46 and 0.41 fF): 1001 uA at the end of ph1r, 1.0115 of the edge's value (1.011 in
+   the schematic), core 1.989 mW against 1.997.

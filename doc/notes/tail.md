@@ -120,6 +120,53 @@ next +FS sample's): -0.115 mV at ss_cold and -0.482 mV at ss_hot, against -0.135
 -0.525 mV with the tail on in hold (the same scratch on the last step's netlists). The
 higher beta with the pair off speeds the hold a little.
 
+## The drawn core
+
+`layout/saplow_core.py` draws the three new devices inside the pair's cell:
+
+- **XMS** as a fifth row over the four tail rows, 80u in 20 fingers of 4u (the
+  schematic's 8 of 10u give the same width, which LVS compares; the tail's row pitch
+  keeps it in the cell's width). Each tail row's TAILS track meets XMS's drain track on
+  one 5.2 um Metal3 collector; XMS's VSS track reaches the substrate ring at both ends
+  and the core's VSS trunk. PTS leaves its gate bar for the cell's outer edge, away
+  from the pair.
+- **XMSG, XMSGC** at the upper ends of the tail's gate straps (TG, TGC), gates joined
+  by a Metal1 PTG bar; VBT and VBTC leave beside them for the core's left edge, where
+  VBN and VBNC came in.
+- The pair's cell could not grow sideways: the N side's Y and W drops run beside it. It
+  grew 5 um upward, so the core is 136 x 258 um (35 119 um2, 680 um2 more).
+- **PTS, PTG** come in at the bottom edge beside the phase risers. Every path from
+  there to the tail crosses XN's TopMetal1 stub; they cross it in Metal2 lanes under
+  the VDD trunk (design notes, "Margins before the rest is drawn", entry 8).
+
+Checks and extraction (`signoff run signoff/saplow_core.toml --only drc,lvs`, `make
+layout`): zero DRC errors, LVS 55 devices and 20 ports; XP 75.7 fF, XN 75.9 fF; TAILS
+43.6, TG 46.5, TGC 29.7, PTS 59.2, PTG 43.7 fF of wiring (PTS-PTG 19.8, PTS-PH2 7.8,
+TAILS-TAILM 15.8, TAILS-TG 11.4 fF); XN-PTG 0.013, XN-PTS 0.003, XN-TGC 0.063 fF, none
+to XP; PTG-VBT 0.46, PTG-VBTC 0.41 fF. The fault cs_plates_swapped still applies and LVS
+still refuses it (scratch copy, `make gds`, `signoff run ... --only lvs`).
+
+Benches with the extracted core (`signoff sim signoff/saplow_core.toml BENCH --corner
+C`, this layout), against the schematic (Figures above) and, for the rows judged only
+on the extracted core, the previous layout in CI's run of cd336ac:
+
+| Bench, corner | Extracted core, this layout | Reference |
+|---|---|---|
+| power, tt | 8.801 mW: core 1.989, OTA 4.613, bias 0.229, clock generator 1.969 | schematic 8.736 mW: 1.997, 4.599, 0.229, 1.909 |
+| power, tt: OTA tail lowest in hold; preamp at ph1r's end | 0.987; 1.0115 of their references | schematic 0.991; 1.011 |
+| track_noise, tt | noise ratio 0.5037 | schematic 0.520; previous layout 0.5033 |
+| settle, ss_cold | 8.460 ns | schematic 8.47 ns |
+| sfdr, tt | 69.848 dB (HD3 -69.8 dBc, HD2 -98.3 dBc) | previous layout 69.982 dB |
+| sfdr, ss_cold | 63.500 dB (HD3 -63.5 dBc, HD2 -101.5 dBc) | previous layout 63.598 dB |
+
+Power is 0.065 mW above the schematic's at tt (0.03 mW before this step), 0.06 mW of it in
+the clock generator: PTS's and PTG's wiring in the core (103 fF, on top of the analog
+top's estimate for the lines outside it) takes ~0.045 mW by C*V^2*f. The runs start from
+the track state (power: X at 2.319 V, PH2 low, PTS and PTG high at t = 0; sfdr: PH2
+low, at tt and ss_cold); VBT moves 9 mV peak to peak through the periods. The
+preamp's DC current in the extracted core is 0.989 mA (preamp_loop, tt), as in the
+schematic.
+
 ## Design failures (cause and fix)
 
 Each failure met here is an entry of the design notes ("Margins before the rest is
@@ -141,10 +188,9 @@ its track value (X's hold common mode) gave 61.93 deg, against 61.92 deg.
 
 ## Open
 
-- The drawn core: saplow_core has new ports and three new devices (below), so
-  `layout/saplow_core.py` must be redrawn, and until then saplow_core.toml's runs
-  (extracted noise ratio, SFDR, power) cannot run. Power with the extracted core is not
-  shown; before this step it was 0.03 mW above the schematic's at tt.
+- The drawn core is redrawn ("The drawn core" above), but only the runs in its table
+  were made: the noise ratio and SFDR at the other corners, `make extracted-margins`
+  and CI's whole run are not.
 - X's common mode in hold is 0.12-0.17 V higher than before; the row ota_gain_cm_high
   still holds the OTA 0.15 V above X's track value, and the +0.32 V run above is a
   scratch, not a row. hold_loop and cmfb_loop still give X its track voltage in DC.
@@ -153,7 +199,7 @@ its track value (X's hold common mode) gave 61.93 deg, against 61.92 deg.
 - The clock generator's 0.23 mW: PTS's switch at 40u would halve its gate for ~30 mV on
   the source (the replica follows); not tried.
 
-Changes to saplow_core (for the drawing): ports VBN, VBNC renamed VBT, VBTC (the tail's
+Changes to saplow_core (drawn as above): ports VBN, VBNC renamed VBT, VBTC (the tail's
 own lines, no longer VBN and VBNC); PTS and PTG added after PH2B. In saplow_preamp:
 XMS, sg13_hv_nmos 80u/0.45u ng=8, drain TAILS, gate PTS, source and bulk VSS; XMSG,
 1u/0.45u, TG to VBT, gate PTG; XMSGC, 1u/0.45u, TGC to VBTC, gate PTG; XMT's source
