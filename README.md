@@ -223,10 +223,10 @@ No row bounds it; the specification has none, and nothing is trimmed.
 
 | Corner | Schematic: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) | Extracted: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 | 2.27 | 7.13 | 4.25 | 10 | -4.00 | 4.03 | 1.68 |
-| ss_hot | 5 | -0.66 | 5.85 | 3.61 | 8 | 3.34 | 6.18 | 1.61 |
-| ss_cold | 10 | 2.05 | 5.27 | 3.18 | 10 | -3.09 | 3.44 | 1.47 |
-| ff_cold | 10 | 2.77 | 9.18 | 5.26 | 9 | -4.09 | 3.66 | 2.05 |
+| tt | 10 | -2.49 | 5.10 | 3.29 | EXT_TT |
+| ss_hot | 10 | -2.22 | 3.69 | 2.44 | EXT_SSH |
+| ss_cold | 10 | -2.31 | 3.71 | 2.47 | EXT_SSC |
+| ff_cold | 10 | -2.73 | 6.59 | 4.08 | EXT_FFC |
 
 Most of the schematic's is the preamp's own offset, which the track loop leaves on X and
 the hold multiplies by about 1 + Cp/Cs. The kit draws its 3 nm length mismatch once an
@@ -234,8 +234,11 @@ instance, not scaled by area, and at the pair's 0.45 um it moves the current by
 1.1 mV/nm at the gate: the schematic's pair, one ng=16 device a side, carries it whole;
 the drawn pair's 16 separate fingers a side average it, which leaves X's offset near the
 1.5 mV that the area-scaled draws alone give ("The pair's model form and offset", last
-section). Some seeds found no operating point for the whole circuit (schematic: five at
-ss_hot; extracted: two at ss_hot, one at ff_cold); the records list them as failed runs.
+section). Every seed now finds its operating point: five of the schematic's at ss_hot
+had none, and a sixth had started in the hold state, before the fixture held the clock
+generator's latches while the operating point is found (design notes, "Margins before
+the rest is drawn", entry 1). Both records are of this step's circuit, with the preamp
+tail switched off in hold.
 
 ## Crossings
 
