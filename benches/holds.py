@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from meas import wave
@@ -60,13 +58,18 @@ def held_outputs(tran, vdd, clk_falls, period):
 
 
 def start_state(tran, vdd, bench):
-    """Exit with the bench's name unless the run started from the track state (check_start),
-    and print X's common-mode difference from that state."""
+    """Print start_track: 1 when the run started from the track state (check_start), 0
+    with the reason otherwise, so that the bench's start row fails rather than its run;
+    and X's common-mode difference from that state. Returns whether it did."""
     x_cm = (tran["v(xth.xp)"] + tran["v(xth.xn)"]) / 2
     currents = {f"i({name})": tran[f"i({name})"] for name in SUPPLIES}
     try:
         found = check_start(tran.scale, vdd, tran["v(xth.ph1)"], tran["v(xth.ph2)"], x_cm, currents,
                             T_START_REF)
     except StartError as error:
-        sys.exit(f"{bench}: the run did not start from the track state: {error}")
+        print(f"{bench}: the run did not start from the track state: {error}")
+        print("start_track = 0")
+        return False
     print(f"start_x_cm_mv = {found['x_cm'] * 1e3:.2f}")
+    print("start_track = 1")
+    return True

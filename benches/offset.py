@@ -13,7 +13,8 @@ SAMPLES = (62.55e-9, 87.55e-9)  # CLK falling edges that are read
 def main():
     folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
     tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
-    start_state(tran, vdd, "offset")
+    if not start_state(tran, vdd, "offset"):
+        sys.exit("offset: the run did not start from the track state")
     t = tran.scale
     x_diff = tran["v(xth.xp)"] - tran["v(xth.xn)"]
     try:
