@@ -8,7 +8,14 @@ Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 Ibias vddb ibias 20u
 Vpd pd 0 0
-xbias vddb 0 ibias pd vbn vbnc vbp vbpc vbt vbtc saplow_bias
+xbias vddb 0 ibias pd vbn vbnc vbp vbpc vbt0 vbtc0 saplow_bias
+* The reference core's tail lines come from a bank of their own: with both on one bank
+* (its new branch T), mismatch seeds 9, then 4 at ff_cold found their operating point
+* only by ngspice's transient fallback, with rshunt, guesses, itl1, gmin or KLU alike.
+* X's track voltage moves 1.1 mV at ff_cold (2.7312 against 2.7301 V); the OTA's
+* lines are the same.
+Ibias2 vddb ibias2 20u
+xbias2 vddb 0 ibias2 pd vbn2 vbnc2 vbp2 vbpc2 vbt vbtc saplow_bias
 Vcm0 vcm0 0 1.65
 Rvcm vcm0 vcm 1k
 * reset off
