@@ -40,14 +40,15 @@ layout: gds
 	$(SIGNOFF) extract $(CORE_CONFIG) saplow_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/saplow_core.spice build/extracted/saplow_core_merged.spice XP XN
 
-# 6 cores or more: both configurations at once, the core's four SFDR runs on 4 cores;
-# fewer: one after the other, as two at once on 2 cores doubled each run's wall time
+# 6 cores or more: both configurations at once, the core's four SFDR runs on 4 cores
+# and the schematic's on the rest, never more simulations than cores; fewer: one after
+# the other, as two at once on 2 cores doubled each run's wall time
 # and brought the longest SFDR run near signoff's 30 minutes
 CORES := $(shell nproc)
 signoff: $(DEPS) tools layout
 	@mkdir -p build; status=0; \
 	if [ $(CORES) -ge 6 ]; then \
-	  $(SIGNOFF) run $(CONFIG) -j $$(($(CORES) - 3)) > build/signoff-models.log 2>&1 & models=$$!; \
+	  $(SIGNOFF) run $(CONFIG) -j $$(($(CORES) - 4)) > build/signoff-models.log 2>&1 & models=$$!; \
 	  $(SIGNOFF) run $(CORE_CONFIG) -j 4 > build/signoff-core.log 2>&1 & core=$$!; \
 	  wait $$models || status=1; wait $$core || status=1; \
 	else \
@@ -92,7 +93,7 @@ mismatch-offset: $(DEPS) tools
 # zero-input offset on the extracted core (the pair as its 32 drawn fingers), 10 mismatch
 # seeds, two simulations at a time
 extracted-offset: $(DEPS) layout
-	( $(SIGNOFF) sim $(CORE_CONFIG) offset --corner $(CORNERS) --samples 10 -j 2; status=$$?; \
+	( $(SIGNOFF) sim $(CORE_CONFIG) offset --corner $(CORNERS) --samples 10 -j 6; status=$$?; \
 	  $(PYTHON) tools/offset_table.py build/signoff/saplow_core.sim.offset/spec/offset || status=1; exit $$status ) \
 	  $(call RECORD,doc/records/extracted_offset.txt)
 
@@ -127,7 +128,7 @@ extracted-prelayout: $(DEPS) layout
 
 # margins on the extracted core
 extracted-margins: $(DEPS) layout
-	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner tt && \
+	( $(SIGNOFF) sim $(CORE_CONFIG) power --corner $(CORNERS) && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) total_noise --corner $(CORNERS) --at temp=85 && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) hold_loop --corner $(CORNERS) && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) preamp_loop --corner $(CORNERS) && \

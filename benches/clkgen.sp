@@ -3,9 +3,12 @@
 * gmin stepping at once: Newton from zero diverges (NaN) on this many gain stages at
 * some corners and poisons the stepping that follows (doc/notes/clkgen.md)
 * rshunt 1 TOhm (~3 pA a node) rescues the same divergence at ss_cold
-* reltol 3e-4: each row's figure moved a few ps at its least-margin corner (ph1e lead
-* 0.3968 against 0.3997 ns, ph1r 3.8701 against 3.8727 ns), for 27% less CPU time
-.options noopiter rshunt=1e12 reltol=3e-4
+* reltol 1e-3: against 3e-4, each row's figure moved 11 ps or less at its least-margin
+* corner (ph1e lead 0.4521 against 0.4629 ns and clk_order 0.2714 against 0.2817 ns at
+* ff, 85 C, 3.0 V; ph1r 3.9047 against 3.9122 ns at ss_cold), for CI's CPU budget once
+* the tail's section and REQ's delay made the bench 70% slower; 3e-4 had moved them a
+* few ps against 1e-4
+.options noopiter rshunt=1e12 reltol=1e-3
 
 Vdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

@@ -14,9 +14,11 @@ Vnren nrens 0 {dvdd}
 + v(xth.xp) v(xth.xn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * reltol 1e-3: SFDR 63.603 dB against 63.805 dB at 1e-4 on the extracted core at
 * ss_cold, the worst corner (-0.20 dB of a 3.8 dB margin), 10 CPU-minutes against 22.7;
-* on the schematic core it moved 0.69 dB of a 2.6 dB margin
+* on the schematic core it moved 0.69 dB of a 2.6 dB margin. reltol 2e-3: 63.336 against
+* 63.575 dB at ss_cold with the redrawn core (-0.24 dB of a 3.6 dB margin), 9.7 CPU-
+* minutes against ~14, for CI's CPU budget once the tail's switching slowed every run
 * run to 1715 ns so the last hold ends inside it at the slow corners
-.option reltol=1e-3
+.option reltol=2e-3
 * KLU: sfdr_db 63.598 at ss_cold on the extracted core with it and without, 69.982
 * against 70.148 at tt (the stretch row's 70 dB lies between), 13.6 against 16.1 min
 .option klu

@@ -28,10 +28,12 @@ Rvalid valid 0 1Meg
 
 .save v(inp) v(inn) v(outp) v(outn) v(valid) v(pd) v(trk) v(nr_en) v(xth.ph1) v(xth.ph1e)
 + v(xth.ph1r) v(xth.ph2) v(xth.ph2b) i(vddcore) i(vddota) i(vddbias) i(vddclk)
-* reltol 2e-3 (the project's 1e-4 elsewhere): against 1e-3, valid_err_mv 1.9438 and
-* 1.6988 against 1.9435 and 1.6985 at ss_hot and ss_cold, t_ready and the wake count
-* the same, phase widths within 40 ps, in 20% less CPU time (263 against 329 s at ss_hot)
-.option reltol=2e-3
+* reltol 5e-3 (the project's 1e-4 elsewhere): against 2e-3 at ss_hot, the held error's
+* worst corner, valid_err_mv 1.955 against 1.9647, t_ready 0.525 us and the wake count
+* (11) the same, phase widths within 0.15 ns (ph2 10.35 against 10.50 ns, the runt
+* bar 8 ns), in about half the CPU time; t_ready's worst corner (ss_cold) was not
+* compared. 2e-3 had moved the held errors by 0.0003 mV against 1e-3.
+.option reltol=5e-3
 * KLU: every figure the same at tt with it and without (t_ready 0.625 us, the wake count,
 * valid_err_mv 1.7379)
 .option klu
