@@ -90,6 +90,15 @@ about 1.7 ns (aperture delay at tt, sfdr bench, CI run, extracted core), because
 track loop leaves a residual on X in quadrature with the input. The output holds until CLK rises,
 when S_OR shorts the outputs for the next track phase.
 
+The preamp is not needed in hold, so its 1 mA tail is switched off there. The tail has
+a bias unit and lines of its own in the bias bank (VBT, VBTC), so the OTA's bias lines
+see none of its switching. About 1.3 to 2.1 ns after the sampling edge PTG isolates the
+tail's gates from their lines and PTS then cuts its source. After the held output has
+been read, PTS turns the source on again and PTG then returns the gates to their
+lines, 3 to 4.5 ns before ph1r ends. In a single-shot hold the tail stays on, so a long
+hold sees no change on X. The timing and the currents are in the clkgen and power
+benches (rows tail_on_after_read, tail_ota_hold, tail_preamp_ph1r).
+
 | mode | Name | trk | nr_en | pd | sample_valid |
 |---|---|---|---|---|---|
 | 01 | noise-reduced run (the product mode) | 1 | 1 | 0 | 1 on every sampling edge once settled |
@@ -358,6 +367,7 @@ the project. Sign-off must fail on the row it names.
 | rfb_short_model | saplow | the same patch | model_noise_ratio | 1.101 at ff_cold (limit 0.7), CI run, model |
 | cs_plates_swapped | saplow_core | one of the four P-side Cs units drawn with its plates swapped (top plate on P, bottom plate on X) | lvs | LVS mismatch, CI run |
 | ctrl_valid_early | saplow | the wake count not reloaded on the edge where pd falls, so sample_valid rises one period early after power-down | logic_bench | 32 failures (limit 0), CI run, RTL and gates |
+| start_hold_state | saplow | the whole-circuit fixture holds the TRK latch at 0, X at 0.16 V and the outputs at 0 V while the operating point is found: the run starts in the hold state with CLK high | start_power | start_track 0 at tt (limit 1), CI run |
 
 ## Changes from the 0.18 um original
 
