@@ -223,10 +223,10 @@ No row bounds it; the specification has none, and nothing is trimmed.
 
 | Corner | Schematic: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) | Extracted: seeds that ran | Mean (mV) | Sigma (mV) | X's track offset, sigma (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10 | -2.49 | 5.10 | 3.29 | EXT_TT |
-| ss_hot | 10 | -2.22 | 3.69 | 2.44 | EXT_SSH |
-| ss_cold | 10 | -2.31 | 3.71 | 2.47 | EXT_SSC |
-| ff_cold | 10 | -2.73 | 6.59 | 4.08 | EXT_FFC |
+| tt | 10 | -2.49 | 5.10 | 3.29 | 10 | -2.77 | 1.77 | 1.65 |
+| ss_hot | 10 | -2.22 | 3.69 | 2.44 | 8 | -1.45 | 1.46 | 0.94 |
+| ss_cold | 10 | -2.31 | 3.71 | 2.47 | 10 | -1.73 | 1.58 | 1.34 |
+| ff_cold | 10 | -2.73 | 6.59 | 4.08 | 10 | -4.02 | 2.18 | 1.98 |
 
 Most of the schematic's is the preamp's own offset, which the track loop leaves on X and
 the hold multiplies by about 1 + Cp/Cs. The kit draws its 3 nm length mismatch once an
@@ -234,11 +234,14 @@ instance, not scaled by area, and at the pair's 0.45 um it moves the current by
 1.1 mV/nm at the gate: the schematic's pair, one ng=16 device a side, carries it whole;
 the drawn pair's 16 separate fingers a side average it, which leaves X's offset near the
 1.5 mV that the area-scaled draws alone give ("The pair's model form and offset", last
-section). Every seed now finds its operating point: five of the schematic's at ss_hot
-had none, and a sixth had started in the hold state, before the fixture held the clock
+section). Every schematic seed now finds its operating point: five at ss_hot had none,
+and a sixth had started in the hold state, before the fixture held the clock
 generator's latches while the operating point is found (design notes, "Margins before
-the rest is drawn", entry 1). Both records are of this step's circuit, with the preamp
-tail switched off in hold.
+the rest is drawn", entry 1). On the extracted core, seeds 1 and 5 at ss_hot still find
+none (a transient operating point that stops on a vanishing time step), which is open.
+Both records are of this step's circuit, with the preamp tail switched off in hold and
+the redrawn core. The extracted core's mean of -1.5 to -4.0 mV is systematic: with no
+mismatch at tt its held output is -1.10 mV ("The pair's model form and offset").
 
 ## Crossings
 
