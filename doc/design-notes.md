@@ -429,3 +429,24 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     leaves the tail beside PTS, with VSS between the clock lines and the bias lines
     (0.46 and 0.41 fF): 1001 uA at the end of ph1r, 1.0115 of the edge's value (1.011 in
     the schematic), core 1.989 mW against 1.997.
+20. **ota_ac lost its operating point at ff_cold under mismatch** (CI's first run of this
+    step: seed 9 of ota_gain_mc and ota_gain_cm_high converged only by ngspice's
+    transient fallback, which the post rejects). Cause: the bench's reference core, which
+    sets the OTA's input common mode at X's track voltage, took its tail lines from the
+    same bank as the OTA, now with branch T; Newton, gmin and source stepping failed on
+    that bank (singular at its input resistor). rshunt, guesses, itl1 = 1000, gmin =
+    1e-10 and KLU each moved the failure to another seed. Fix: the reference core's
+    lines come from a bank instance of their own; all ten seeds converge, and X's
+    reference moves 1.1 mV at ff_cold.
+21. **The planted fault start_hold_state was not counted as caught** (CI's first run):
+    the post exited on the wrong start, so the row gave no value, and signoff counts a
+    fault only where a row goes from pass to fail. Fix: each whole-circuit post prints
+    start_track (1 or 0) and goes on; rows start_track_hold, start_settle, start_power,
+    start_latch and start_sfdr hold it at 1, and the fault is caught by start_power.
+22. **CI took 172 CPU-minutes** in its first clean-clone run of this step (160 allowed),
+    its longest run 16.5 minutes. Cause: every whole-circuit and clock run got 30-80%
+    slower with the tail's section in the clock generator, REQ's delay and the tail's
+    switching each period, and the power bench now runs at every corner. Fixes, each
+    with its measured effect beside it in its deck: clkgen at reltol 1e-3 (11 ps or less
+    on every row), sfdr at 2e-3 (-0.24 dB at ss_cold), startup at 5e-3 (held error
+    -0.01 mV at ss_hot), and no more simulations at once than cores.
