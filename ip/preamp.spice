@@ -27,9 +27,8 @@ XMTC TAIL  TGC TAILM VSS sg13_hv_nmos w=4u l=0.5u m=40 ad=2.4p as=2.4p pd=9.2u p
 * in reverse. The gates keep their own charge while off, so VBT and VBTC give back
 * only the switches' injection.
 * source switch 80u/0.45u: 17 mV at 1 mA (tt); saplow_bias's branch T has its 1/40 replica
-* 20 fingers of 4u, as drawn (a row the tail's width), TAILS on the 10 inner strips
-XMS  TAILS PTS VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20
-+ ad={10*4u*ext} pd={20*(4u+ext)} as={11*4u*ext} ps={22*(4u+ext)}
+XMS  TAILS PTS VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
++ ad={4*10u*ext} pd={8*(10u+ext)} as={5*10u*ext} ps={10*(10u+ext)}
 * gate switches, minimum: no DC current, their charge is set by size
 XMSG  TG  PTG VBT  VSS sg13_hv_nmos w=1u l=0.45u ad={1u*ext} pd={2*(1u+ext)} as={1u*ext} ps={2*(1u+ext)}
 XMSGC TGC PTG VBTC VSS sg13_hv_nmos w=1u l=0.45u ad={1u*ext} pd={2*(1u+ext)} as={1u*ext} ps={2*(1u+ext)}

@@ -327,10 +327,10 @@ def draw_pair(layout):
     bar_low = rows_y[0] - 0.53
 
     # ---- TAIL SWITCH ----
-    # XMS, 80u/0.45u, a fifth row of 20 fingers of 4u over the tail, the tail rows'
-    # width, as in the schematic. Each tail row's TAILS track reaches it through one
-    # wide Metal3 collector (1 mA); its VSS track goes to the ring at both ends, and
-    # TAILS takes the 10 inner strips
+    # XMS, 80u/0.45u, a fifth row of 4u fingers over the tail: 20 fingers where the
+    # schematic has 8 of 10u, the same width (LVS sums it). Each tail row's TAILS track
+    # reaches it through one wide Metal3 collector (1 mA); its VSS track goes to the
+    # ring at both ends
     sy = rows_y[-1] + 5.6
     xms = Row(d, tx, sy, 80, 0.45, 20)
     s1 = (sy + 0.3, sy + 1.7)
