@@ -27,6 +27,8 @@ XMTC TAIL  TGC TAILM VSS sg13_hv_nmos w=4u l=0.5u m=40 ad=2.4p as=2.4p pd=9.2u p
 * in reverse. The gates keep their own charge while off, so VBT and VBTC give back
 * only the switches' injection.
 * source switch 80u/0.45u: 17 mV at 1 mA (tt); saplow_bias's branch T has its 1/40 replica
+* drawn as 20 fingers of 4u; written with 20 here, track_noise's operating point at
+* ss_cold came only from ngspice's transient fallback
 XMS  TAILS PTS VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 + ad={4*10u*ext} pd={8*(10u+ext)} as={5*10u*ext} ps={10*(10u+ext)}
 * gate switches, minimum: no DC current, their charge is set by size
