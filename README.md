@@ -135,15 +135,18 @@ Results of CI's clean-clone run of commit cd336ac (2026-12-21, 8 cores, HOME uns
 The technique at work (track_noise, tt): sampled noise 0.503 of 2kT/Cs with the
 noise-reducing loop and 1.164 with NR_EN = 0 (S_BY closed through track: plain auto-zero
 sampling) on the extracted core; 0.520 and 1.292 on the schematic. Power at tt by block
-(power bench, schematic): core 3.25 mW, OTA and CMFB 4.61 mW, bias 0.15 mW, clock
-generator 1.68 mW, 9.69 mW in all. In a scratch run on the schematic at ss_cold, the
+(power bench on the extracted core, make extracted-margins): core 1.90 mW (3.25 mW before
+the tail was switched off in hold), OTA and CMFB 4.62 mW, bias 0.23 mW, clock generator
+2.04 mW, 8.78 mW in all. In a scratch run on the schematic at ss_cold, the
 SFDR's third harmonic came from the input at the pins (S_IN's junctions load the 50 Ohm
 source), S_IN's drop and the hold in about equal parts (design notes, "Corners,
 crossings, the drawn core and CI's cost", entry 5). Since then the hold lasts ~1 ns
 longer at the slow corners, so that the held output has settled when it is read (row
 read_settled), which left S_IN's input term as the limit at ss_cold; a bootstrapped
-S_IN, tried on the schematic only, raised the SFDR there by 7.5 dB (the SFDR attempts
-record in doc/records/).
+S_IN, tried on the schematic only, raised the SFDR there by 7.5 dB ("SFDR stretch row,
+attempt 2 of 3" in doc/records/). CI's second run of this step read 63.34 dB at ss_cold,
+64.45 at ss_hot, 68.28 at ff_cold and 69.36 at tt on the redrawn core (row sfdr_70, out
+of reach, in the open list).
 
 ![SFDR against input frequency](doc/img/sfdr_sweep.png)
 
@@ -196,17 +199,23 @@ result tables above and the margins below are CI's runs of the previous layout.
 ## Margins on the extracted core
 
 `make extracted-margins` runs the benches whose rows are judged on the schematic with
-the extracted core in its place (`doc/records/extracted_margins.txt`, this step's run;
-the schematic's column is CI's sign-off run):
+the extracted core in its place (`doc/records/extracted_margins.txt`, this step's run on
+the redrawn core; the schematic's column is CI's second clean-clone run of this step,
+commit 3a839ad, which had the tail's source switch as 20 fingers):
 
 | Figure | Schematic (worst) | Extracted core (worst) | Limit |
 |---|---|---|---|
-| Power at tt | 9.68 mW | 9.71 mW | 10 mW |
-| Total noise at 85 C (estimate from .noise) | 188.6 uV (ff_cold) | 190.5 uV (ff_cold) | 200 uV |
-| Settling | 8.47 ns (ss_cold) | 8.47 ns (ss_cold) | 10 ns |
-| Hold loop phase margin | 63.5 deg (ff_cold), beta 0.607 | 64.0 deg (ff_cold), beta 0.591 | 55 deg |
-| Preamp loop phase margin | 90.9 deg (ss_cold) | 90.3 deg (ss_cold) | 55 deg |
-| X's track common mode | 1.915-2.737 V | 1.915-2.737 V | OTA input range, below |
+| Power at tt | 8.71 mW | 8.78 mW | 9.0 mW (row power_margin), 10 mW |
+| OTA tail at its lowest in hold, of its track value | 0.985 (ss_cold) | 0.980 (ss_cold) | 0.95 |
+| Preamp tail at the end of ph1r, of its value at the edge | 0.999 (ss_hot) | 0.962 (ss_hot) | 0.95 |
+| Total noise at 85 C (estimate from .noise) | 188.6 uV (ff_cold) | 190.6 uV (ff_cold) | 200 uV |
+| Settling | 8.49 ns (ss_cold) | 8.48 ns (ss_cold) | 10 ns |
+| Held output's error at the read | 0.123 mV (ss_cold) | 0.142 mV (ss_cold) | 0.2 mV (row read_settled) |
+| Hold loop phase margin | 61.9 deg (ff_cold) | 62.5 deg (ff_cold), beta 0.658 | 55 deg |
+| Preamp loop phase margin | not in this table | 90.2 deg (ss_cold) | 55 deg |
+
+The preamp's tail current at the end of ph1r is 962 uA at ss_hot on the extracted core,
+0.96 of its value at the sampling edge, the least margin of this step's rows.
 
 X = VDD - I*R_L follows VDD, and under mismatch it spans 1.908 V (ss_hot) to 2.795 V
 (ff_cold) over the fixed seeds. The hold OTA takes it: its gain is at least 79 dB with its
