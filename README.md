@@ -132,6 +132,16 @@ Results of CI's clean-clone run of commit cd336ac (2026-12-21, 8 cores, HOME uns
 | `sfdr_stretch` | Stretch: SFDR, extracted core | at least 70 dB | 63.598 | 69.982 | 69.982 | ss_cold | extracted | not met (stretch) |
 <!-- end rows -->
 
+The table above is CI's run of the previous step (cd336ac); `make datasheet` was not
+rerun on this step's runs. Of the rows this step added, CI's second clean-clone run
+(commit 3a839ad, schematic and extracted core) met power_margin (8.71 mW at tt),
+tail_ota_hold (0.985 at worst), tail_preamp_ph1r (0.999), tail_on_after_read (0.40 ns),
+read_settled (0.123 mV), clk_order (0.34 ns) and every start row; sfdr_70 is out of
+reach (63.34 dB at ss_cold). That run failed noise_ratio and the model's rows at ss_cold
+on an operating point reached only by the transient fallback, with the tail's source
+switch written as 20 fingers; the next commit went back to 8 (both rows then met at
+ss_cold in `signoff sim`), and the whole CI was not run again.
+
 The technique at work (track_noise, tt): sampled noise 0.503 of 2kT/Cs with the
 noise-reducing loop and 1.164 with NR_EN = 0 (S_BY closed through track: plain auto-zero
 sampling) on the extracted core; 0.520 and 1.292 on the schematic. Power at tt by block
