@@ -19,9 +19,9 @@ apart.
 | Input-referred noise at 85 C, track plus hold, rms differential | 188.6 uV worst (ff_cold) | CI run, schematic |
 | SFDR, 2 Vppd at 9.375 MHz | 70.0 dB at tt, 63.6 dB worst (ss_cold) | CI run, extracted core |
 | Full-scale step settled to 0.1% | 8.47 ns worst (ss_cold) | CI run, schematic |
-| Power at 40 MS/s | 9.69 mW at tt | CI run, schematic |
+| Power at 40 MS/s | 8.71 mW at tt (9.69 mW before the tail was switched off in hold) | CI's second run of commit 3a839ad, schematic; 8.78 mW with the extracted core (`make extracted-margins`) |
 | Power in power-down, CLK stopped low / running | 69.4 uW / 1.77 mW at tt | `make pd-power`, schematic |
-| Drawn sampling core | 136 x 253 um, DRC and LVS clean | CI run, `layout/saplow_core.py` |
+| Drawn sampling core | 136 x 258 um, DRC and LVS clean | CI's second run of commit 3a839ad, `layout/saplow_core.py` |
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. Every
 noise figure in this datasheet is therefore an estimate from .noise on the track or hold

@@ -450,3 +450,11 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     with its measured effect beside it in its deck: clkgen at reltol 1e-3 (11 ps or less
     on every row), sfdr at 2e-3 (-0.24 dB at ss_cold), startup at 5e-3 (held error
     -0.01 mV at ss_hot), and no more simulations at once than cores.
+23. **With the tail's source switch written as 20 fingers of 4u, as drawn, track_noise
+    and the model's core run at ss_cold found their operating point only by ngspice's
+    transient fallback** (CI's second run of this step; both converged with 8 fingers
+    of 10u in the first). Cause: not found; the switch's junction areas and finger
+    count are all that changed. Fix: the schematic keeps 8 fingers of 10u (signoff sim
+    at ss_cold: noise ratio 0.4965, model agreement 3.52%); the drawn 20 fingers have
+    the same width, which LVS sums, and the extracted runs carry the drawn form. The
+    whole CI was not run again after this change.
