@@ -28,9 +28,9 @@ def edges_10_90(t, v, vdd):
     return np.array(out)
 
 
-def tail_timing(t, tran, vdd, periods, cr):
+def tail_timing(t, tran, vdd, periods, cr, clk_r):
     """The preamp tail's switch phases against the sampling edge, the read and ph1r's
-    end, worst over the periods (holds.py reads the output 0.1 ns before ph2 leaves 90%)."""
+    end, worst over the periods (the held output is read at CLK's rise at the pin)."""
     for name in ("pts", "ptg"):
         v = tran[f"v({name})"]
         for a, b in periods:
@@ -52,12 +52,13 @@ def tail_timing(t, tran, vdd, periods, cr):
             off.append(g[0] - edge)
             cut.append(s[0] - g50[0])
     for end in hold_end:
+        read = clk_r[(clk_r < end) & (clk_r > end - 10e-9)]
         s = pts_r[(pts_r > end - 5e-9) & (pts_r < end + 5e-9)]
         s50 = pts_r50[(pts_r50 > end - 5e-9) & (pts_r50 < end + 5e-9)]
         g = ptg_r[(ptg_r > end - 5e-9) & (ptg_r < end + 5e-9)]
         e = r_end[(r_end > end) & (r_end < end + 10e-9)]
-        if len(s) and len(g) and len(e) and len(s50):
-            on.append(s[0] - (end - 0.1e-9))
+        if len(s) and len(g) and len(e) and len(s50) and len(read):
+            on.append(s[0] - read[-1])
             rejoin.append(g[0] - s50[0])
             ready.append(e[0] - g[0])
     if min(len(off), len(on)) < 5:
@@ -171,7 +172,7 @@ def main():
             order.append(min(vals[2], vals[3]) - max(vals[0], vals[1]))
     if len(gb) < 5 or len(order) < 5:
         fail("too few complement or ph1e/ph1 transitions to judge")
-    tail = tail_timing(t, tran, vdd, periods, cr)
+    tail = tail_timing(t, tran, vdd, periods, cr, clk_r)
     edge = {n: np.max(edges_10_90(t, tran[f"v({n})"], vdd)) for n in PHASES}
     edges = np.array(list(edge.values()))
     i_vdd = -np.mean(wave.period_means(t, tran["i(vdd)"], 50e-9, TCLK)[:6])

@@ -3,10 +3,6 @@ import numpy as np
 from meas import wave
 from meas.start import StartError, check_start
 
-# PH2 and PH2B couple into the outputs through the switch gates from the start of
-# their edges, ~0.3 ns before their 50% points on the slower edges
-READ_EARLY = 0.1e-9
-
 # the end of the third track (CLK falls at 62.5 ns): the clocked circuit's own track
 # state, to which the operating point must agree. At 60 ns, ph1r's rppd-C node still
 # held its inverter half on at ss_hot (68 uA more in the clock generator than in DC).
@@ -27,33 +23,51 @@ def sampling_edge(tran, vdd, near, window):
     return float(found[0])
 
 
+def clk_edge(tran, dvdd, near, kind, window):
+    """The one CLK edge at the pin (50% of DVDD) of the kind given within window of near."""
+    edges = wave.crossings(tran.scale, tran["v(clk)"], dvdd / 2, kind)
+    found = edges[np.abs(edges - near) < window]
+    if len(found) != 1:
+        raise HoldError(f"{len(found)} CLK {kind} edges within {window * 1e9:.2f} ns of {near * 1e9:.2f} ns, not one")
+    return float(found[0])
+
+
 def hold_end(tran, vdd, edge, period):
     """The end of the hold that follows the sampling edge: the earlier of ph2 leaving
-    90% of VDD (falling) and ph2b leaving 10% (rising), within one period of the edge."""
+    90% of VDD (falling) and ph2b leaving 10% (rising), within one period of the edge;
+    None in a hold that lasts longer."""
     t = tran.scale
     ends = np.concatenate((wave.crossings(t, tran["v(xth.ph2)"], 0.9 * vdd, "fall"),
                            wave.crossings(t, tran["v(xth.ph2b)"], 0.1 * vdd, "rise")))
     ends = ends[(ends > edge) & (ends < edge + period)]
-    if not len(ends):
-        raise HoldError(f"no end of hold within a period after the edge at {edge * 1e9:.2f} ns")
-    return float(ends.min())
+    return float(ends.min()) if len(ends) else None
 
 
-def read_time(tran, vdd, edge, period):
-    """When the held output is read: READ_EARLY before the end of the hold."""
-    return hold_end(tran, vdd, edge, period) - READ_EARLY
+def read_time(tran, vdd, dvdd, edge, period):
+    """When the held output is read: CLK's first rise at the pin after the sampling edge,
+    the instant the next stage samples it. Raises HoldError when the hold has ended by
+    then."""
+    rises = wave.crossings(tran.scale, tran["v(clk)"], dvdd / 2, "rise")
+    rises = rises[(rises > edge) & (rises < edge + period)]
+    if not len(rises):
+        raise HoldError(f"no CLK rise within a period after the sampling edge at {edge * 1e9:.2f} ns")
+    end = hold_end(tran, vdd, edge, period)
+    if end is not None and end <= rises[0]:
+        raise HoldError(f"the hold after the edge at {edge * 1e9:.2f} ns ended "
+                        f"{(rises[0] - end) * 1e9:.2f} ns before CLK rose")
+    return float(rises[0])
 
 
-def held_outputs(tran, vdd, clk_falls, period):
+def held_outputs(tran, vdd, dvdd, clk_falls, period):
     """(edges, values): the sampling edge near each CLK fall, and the differential output
-    read at the end of its hold (read_time). Raises HoldError as the functions above."""
+    read at CLK's next rise (read_time). Raises HoldError as the functions above."""
     t = tran.scale
     vout = tran["v(outp)"] - tran["v(outn)"]
     edges, values = [], []
     for clk_fall in clk_falls:
         edge = sampling_edge(tran, vdd, clk_fall, period / 4)
         edges.append(edge)
-        values.append(wave.value_at(t, vout, read_time(tran, vdd, edge, period)))
+        values.append(wave.value_at(t, vout, read_time(tran, vdd, dvdd, edge, period)))
     return np.array(edges), np.array(values)
 
 

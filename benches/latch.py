@@ -10,7 +10,8 @@ TCLK = 25e-9
 
 
 def main():
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
     tran = raw.find(os.path.join(folder, "latch.raw"), "transient")
     start_state(tran, vdd, "latch")
     t = tran.scale
@@ -20,8 +21,8 @@ def main():
     errors = []
     for edge in edges[edges > 100e-9]:
         try:
-            when = read_time(tran, vdd, edge, TCLK)
-        except HoldError:  # a hold that TRK made long, or one cut by the end of the run
+            when = read_time(tran, vdd, dvdd, edge, TCLK)
+        except HoldError:  # a hold cut by the end of the run
             continue
         errors.append(wave.value_at(t, vout, when) - wave.value_at(t, vin, edge))
     if len(errors) < 6:

@@ -11,7 +11,7 @@ Vtrk trks 0 PWL(0 {dvdd} 300.05n {dvdd} 300.1n 0 362.45n 0 362.5n {dvdd}
 + 399.95n {dvdd} 400.0n 0 437.55n 0 437.6n {dvdd})
 Vpd pds 0 0
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph1) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph1) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
 + v(xth.xp) v(xth.xn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * reltol 1e-3: latch_err_mv 0.41 against 0.19 at 1e-4 (tt, the rows' corner; bar 2 mV),
 * runt_count 0 both, in 3.1 against ~5 CPU-minutes
@@ -21,7 +21,7 @@ Vpd pds 0 0
 .tran 10p 500n 0 50p
 .control
 run
-write latch.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph1) v(xth.ph1e) v(xth.ph2)
+write latch.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph1) v(xth.ph1e) v(xth.ph2)
 + v(xth.ph2b) v(xth.xp) v(xth.xn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .endc
 .end

@@ -11,14 +11,15 @@ SAMPLES = (62.55e-9, 87.55e-9)  # CLK falling edges that are read
 
 
 def main():
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
     tran = raw.find(os.path.join(folder, "offset.raw"), "transient")
     if not start_state(tran, vdd, "offset"):
         sys.exit("offset: the run did not start from the track state")
     t = tran.scale
     x_diff = tran["v(xth.xp)"] - tran["v(xth.xn)"]
     try:
-        edges, held = held_outputs(tran, vdd, SAMPLES, TCLK)
+        edges, held = held_outputs(tran, vdd, dvdd, SAMPLES, TCLK)
     except HoldError as error:
         sys.exit(f"offset: {error}")
     x_track = [wave.value_at(t, x_diff, edge) for edge in edges]

@@ -8,7 +8,7 @@ Vtrk trks 0 PWL(0 {dvdd} 87.7n {dvdd} 87.8n 0)
 Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp) v(xth.xn)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp) v(xth.xn)
 + v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * run length: five samples at -FS and 240 ns gave 8.4777 ns at ss_cold, the worst
 * corner, against 8.4723 ns
@@ -18,7 +18,7 @@ Vnren nrens 0 {dvdd}
 .tran 10p 190n 0 20p
 .control
 run
-write settle.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp)
+write settle.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.xp)
 + v(xth.xn) v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .endc
 .end

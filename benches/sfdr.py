@@ -11,7 +11,8 @@ FIRST, COUNT, CYCLES, TCLK = 112.55e-9, 64, 15, 25e-9
 
 
 def main():
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
     # the deck's bin parameter (make sfdr-sweep)
     cycles = float(os.environ.get("SIGNOFF_BIN", CYCLES))
     if cycles != int(cycles):
@@ -22,7 +23,7 @@ def main():
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     try:
-        edges, held = held_outputs(tran, vdd, FIRST + TCLK * np.arange(COUNT), TCLK)
+        edges, held = held_outputs(tran, vdd, dvdd, FIRST + TCLK * np.arange(COUNT), TCLK)
     except HoldError as error:
         sys.exit(f"sfdr: {error}")
     try:

@@ -10,7 +10,7 @@ Vtrk trks 0 {dvdd}
 Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.ph1)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e) v(xth.ph1)
 + v(xth.xp) v(xth.xn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * reltol 1e-3: SFDR 63.603 dB against 63.805 dB at 1e-4 on the extracted core at
 * ss_cold, the worst corner (-0.20 dB of a 3.8 dB margin), 10 CPU-minutes against 22.7;
@@ -25,7 +25,7 @@ Vnren nrens 0 {dvdd}
 .tran 10p 1715n 0 50p
 .control
 run
-write sfdr.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
+write sfdr.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph2) v(xth.ph2b) v(xth.ph1e)
 + v(xth.ph1) v(xth.xp) v(xth.xn) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .endc
 .end

@@ -9,7 +9,6 @@ T_RAMP, TCLK = 0.2e-6, 25e-9
 T_CLK_FALL = 12.55e-9               # first CLK fall at the pin (50%)
 T_RUN_END = 1.4e-6                  # the first mode change is registered after this
 ERR_BAR = 5e-3                      # the function row's bar
-READ_EARLY = 0.1e-9
 MIN_WIDTH = {"ph1": 8e-9, "ph1e": 8e-9, "ph2": 8e-9, "ph1r": 2e-9}   # ph2 is 9.7 ns at ss, ph1r 2.6 at ff
 LAUNCH_WINDOW = 8.5e-9              # control edges land this soon after a CLK fall (4 ns before the rise)
 
@@ -44,10 +43,10 @@ def ready_time(tran):
 
 def held_errors(tran, vdd, dvdd):
     """(index of the CLK fall that launched PD's fall, rows): per CLK fall after it,
-    (index, time, held error, valid). The held output is read READ_EARLY before CLK
-    rises, 1.3 ns or more ahead of the hold's end (ph2 falls after the clock generator's
-    delay), and where TRK keeps the hold on; it is compared with the input at the pins
-    at the last sampling edge."""
+    (index, time, held error, valid). The held output is read at CLK's rise at the pin
+    (the source's 50% point; 100 Ohm into one gate delays it well under 1 ps), as the
+    next stage samples it, and is compared with the input at the pins at the last
+    sampling edge."""
     t = tran.scale
     vin = tran["v(inp)"] - tran["v(inn)"]
     vout = tran["v(outp)"] - tran["v(outn)"]
@@ -65,7 +64,7 @@ def held_errors(tran, vdd, dvdd):
         if not len(edges):
             rows.append((index, fall, np.inf, False))
             continue
-        read = fall + TCLK / 2 - READ_EARLY
+        read = fall + TCLK / 2
         error = wave.value_at(t, vout, read) - wave.value_at(t, vin, edges[-1])
         valid = wave.value_at(t, tran["v(valid)"], fall + 2e-9) > dvdd / 2
         rows.append((index, fall, error, valid))

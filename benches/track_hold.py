@@ -11,7 +11,8 @@ SAMPLES = [137.55e-9 + 25e-9 * j for j in range(8)]  # CLK falling edges that ar
 
 
 def main():
-    folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
     tran = raw.find(os.path.join(folder, "track_hold.raw"), "transient")
     start_state(tran, vdd, "track_hold")
     t = tran.scale
@@ -21,7 +22,7 @@ def main():
     for clk_fall in SAMPLES:
         try:
             t_edge = sampling_edge(tran, vdd, clk_fall, TCLK / 4)
-            t_read = read_time(tran, vdd, t_edge, TCLK)
+            t_read = read_time(tran, vdd, dvdd, t_edge, TCLK)
         except HoldError as error:
             sys.exit(f"track_hold: {error}")
         v_in = wave.value_at(t, vin, t_edge)

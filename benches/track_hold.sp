@@ -11,7 +11,7 @@ Vtrk trks 0 {dvdd}
 Vpd pds 0 0
 Vnren nrens 0 {dvdd}
 
-.save v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b) v(xth.xp)
 + v(xth.xn) v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 * one sample a level, not two: 2.302 against 2.347 mV at ss_hot, 335 ns of run
 * against 540
@@ -24,7 +24,7 @@ Vnren nrens 0 {dvdd}
 .tran 10p 335n 0 50p
 .control
 run
-write track_hold.raw v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
+write track_hold.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xth.ph1e) v(xth.ph2) v(xth.ph2b)
 + v(xth.xp) v(xth.xn) v(xth.ph1) i(vddcore) i(vddota) i(vddbias) i(vddclk)
 .endc
 .end

@@ -66,11 +66,11 @@ def figure(figures, name, folder):
     return figures[name]
 
 
-def corner_vdd(folder):
+def corner_param(folder, name):
     text = open(need(os.path.join(folder, "run.sp"), "the deck as run")).read()
-    m = re.search(r"^\.param vdd=(\S+)", text, re.M)
+    m = re.search(rf"^\.param {name}=(\S+)", text, re.M)
     if not m:
-        raise Missing(f"{folder}/run.sp sets no vdd")
+        raise Missing(f"{folder}/run.sp sets no {name}")
     return float(m.group(1))
 
 
@@ -159,7 +159,8 @@ def sfdr_spectrum(top):
                         "transient")
         clk_falls = sfdr_bench.FIRST + sfdr_bench.TCLK * np.arange(n)
         try:
-            _, held = held_outputs(tran, corner_vdd(folder), clk_falls, sfdr_bench.TCLK)
+            _, held = held_outputs(tran, corner_param(folder, "vdd"), corner_param(folder, "dvdd"),
+                                   clk_falls, sfdr_bench.TCLK)
         except HoldError as error:
             raise Missing(f"{folder}: {error}")
         row = found[("sfdr", corner)]
