@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from meas.settle import settling_time, SettleError
+from meas.settle import settling_time, time_in_band, SettleError
 
 TAU, T0 = 1e-9, 2e-9
 T = np.linspace(0, 30e-9, 30001)  # 1 ps steps
@@ -67,3 +67,34 @@ def test_already_settled_and_bad_inputs():
         settling_time(T, v, T0, 1.0, -1e-3)
     with pytest.raises(ValueError, match="fall"):
         settling_time(T[::-1], v, T0, 1.0, 1e-3)
+
+
+def test_time_in_band_ramp():
+    """A ramp of 1 V/ns leaving 0.5 V +- 1 mV: out 1 ns + 1 ps after it passed 0.5 V."""
+    v = np.where(T < 10e-9, 0.5, 0.5 + (T - 10e-9) * 1e9)
+    got = time_in_band(T, v, 9e-9, 0.5, 1e-3, 20e-9)
+    assert got == pytest.approx(1e-9 + 1e-12, rel=1e-6)
+
+
+def test_time_in_band_stays():
+    """A value that stays in the band up to t_end gives t_end - t0."""
+    v = np.full_like(T, 0.3)
+    assert time_in_band(T, v, 5e-9, 0.3, 1e-3, 12e-9) == pytest.approx(7e-9)
+
+
+def test_time_in_band_out_at_start():
+    """Outside the band at t0: zero."""
+    v = np.full_like(T, 0.3)
+    assert time_in_band(T, v, 5e-9, 0.31, 1e-3, 12e-9) == 0.0
+
+
+def test_time_in_band_falling_exit():
+    """A fall below the band counts as well: 2 V/ns down from 1 V, band 2 mV, out 1 ps
+    after the fall starts."""
+    v = np.where(T < 4e-9, 1.0, 1.0 - (T - 4e-9) * 2e9)
+    assert time_in_band(T, v, 1e-9, 1.0, 2e-3, 8e-9) == pytest.approx(3e-9 + 1e-12, rel=1e-6)
+
+
+def test_time_in_band_interval_outside_record():
+    with pytest.raises(ValueError):
+        time_in_band(T, step(), 25e-9, 1.0, 1e-3, 31e-9)
