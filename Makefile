@@ -78,10 +78,13 @@ ron-sweep: $(DEPS) tools
 # crossings no corner holds
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_hot_rclow,ff_cold_rchigh
 crossings: $(DEPS) tools
-	( for bench in track_noise preamp_loop ota_ac hold_loop cmfb_loop clkgen; do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; done; \
-	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08 && \
-	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85 ) \
+	( status=0; \
+	  for bench in track_noise preamp_loop ota_ac hold_loop cmfb_loop clkgen; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || status=1; done; \
+	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ss_cold --at vdd=3.6 --at dvdd=1.08 || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) clkgen --corner ff_cold --at vdd=3.0 --at dvdd=1.32 --at temp=85 || status=1; \
+	  $(SIGNOFF) sim benches/crossings.toml settle --corner $(CROSSINGS),ff_hot_hv,tt_hot_lv || status=1; \
+	  exit $$status ) \
 	  $(call RECORD,doc/records/crossings.txt)
 
 # zero-input offset, 10 mismatch seeds
@@ -123,7 +126,7 @@ extracted-prelayout: $(DEPS) layout
 	( sed 's/pre_layout=0/pre_layout=1/' build/extracted/saplow_core_merged.spice > $(PL1_MERGED) && \
 	  test $$(grep -c 'pre_layout=1' $(PL1_MERGED)) -eq $$(grep -c 'pre_layout=0' build/extracted/saplow_core_merged.spice) && \
 	  $(SIGNOFF) sim $(CORE_CONFIG) track_noise --corner $(CORNERS) -D merged=$(PL1_MERGED) -j 2 && \
-	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner tt,ss_cold -D merged=$(PL1_MERGED) -j 2 ) \
+	  $(SIGNOFF) sim $(CORE_CONFIG) sfdr --corner $(CORNERS) -D merged=$(PL1_MERGED) -j 4 ) \
 	  $(call RECORD,doc/records/extracted_prelayout.txt)
 
 # margins on the extracted core

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from holds import HoldError, held_outputs, start_state
+from holds import HoldError, clk_edge, held_outputs, start_state
 from meas import raw, spectrum, wave
 
 # CYCLES: the deck's default bin (9.375 MHz), the sign-off row's
@@ -40,7 +40,20 @@ def main():
     print(f"bin = {cycles}")
     print(f"f_in_mhz = {cycles / (COUNT * TCLK) * 1e-6:.4f}")
     print(f"amplitude_v = {np.sqrt(2) * np.std(held):.4f}")
+    # the instant sampled, from CLK's fall at the pin (the edge the user gives): the
+    # held samples against the input at each CLK fall plus a common delay; negative
+    # where the held value is the input from before CLK's fall
+    try:
+        falls = np.array([clk_edge(tran, dvdd, e, "fall", TCLK / 4) for e in edges])
+    except HoldError as error:
+        sys.exit(f"sfdr: {error}")
+    shifts_clk = np.arange(-4e-9, 4e-9, 5e-12)
+    misfit_clk = [np.sqrt(np.mean((held - wave.value_at(t, vin, falls + d)) ** 2)) for d in shifts_clk]
+    best_clk = int(np.argmin(misfit_clk))
+    if best_clk in (0, len(shifts_clk) - 1):
+        sys.exit("sfdr: the held samples match the input at no instant within +-4 ns of CLK's fall")
     print(f"aperture_delay_ns = {shifts[best] * 1e9:.3f}")
+    print(f"t_aperture_clk_ns = {shifts_clk[best_clk] * 1e9:.3f}")
     print(f"residual_rms_mv = {misfit[best] * 1e3:.4f}")
     print(f"x_edge_pk_mv = {np.max(np.abs(x_edge - np.mean(x_edge))) * 1e3:.3f}")
     print(f"hd2_dbc = {found['hd2_dbc']:.3f}")

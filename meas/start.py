@@ -4,7 +4,7 @@ from meas import wave
 
 __all__ = ["StartError", "check_start"]
 
-# X's common mode moves 21-31 mV between the DC solution and the clocked circuit (switch
+# X's common mode moves 27-42 mV between the DC solution and the clocked circuit (switch
 # charge); the wrong state that gmin and source stepping can reach leaves it near 0 V
 X_CM_TOL = 0.1
 CURRENT_TOL = 0.1
