@@ -225,9 +225,8 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
      - At ss the hold lasts ~9.7 ns and the output is read ~0.3 mV short of its final
        value; the settling row, judged in an extended hold, passes.
      - medium
-     - The settle bench also reads its step at a normal hold's read time; the clock
-       generator's REQ delay makes ph2 ~1 ns longer at ss while AD, rising with A,
-       keeps the track's length.
+     - The settle bench also reads its step at a normal hold's read time, CLK's rise;
+       the clock generator's REQ delay ends ph2 after it.
      - Row read_settled (0.2 mV) at every corner; clkgen rows at every corner and
        crossing.
    * - P1
@@ -293,3 +292,9 @@ of both configurations on a clean clone. Noise figures are estimates from .noise
        keeps it on, and a latch keeps it on while CLK rises inside the hold.
      - The settle bench's extended hold (TRK low) at every corner: row settling; the
        startup bench's single-shot hold: row ctrl_valid_err.
+   * - R14
+     - Settling was timed from ph2; from CLK's fall it took 14.1 ns.
+     - high
+     - Timed from CLK's fall; clock latency and OTA reset cut it to 10.8 ns; still
+       pending.
+     - Row settling; make crossings.

@@ -458,3 +458,49 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
     at ss_cold: noise ratio 0.4965, model agreement 3.52%); the drawn 20 fingers have
     the same width, which LVS sums, and the extracted runs carry the drawn form. The
     whole CI was not run again after this change.
+
+## Timing from the pins: hold settling from CLK's fall
+
+1. **The settle bench timed the step from ph2's rise**, an internal edge no user of the
+   IP sees, and the function, SFDR and control benches read the held output 0.1 ns
+   before ph2 fell, 2 to 4 ns after CLK's rise. Timed from CLK's fall at the pin (50%),
+   the circuit of commit 80ab88c settled in 9.85 (ff_cold) to 14.07 ns (ss_hot) against
+   the settling row's 10 ns. Cause: the bench's t0 and read instant. Fix: the step is
+   timed from CLK's fall at the pin, and every held output is read at CLK's rise at the
+   pin (benches/holds.py, read_time), where the datasheet ends the hold.
+2. **ph2 rose 3.1-6.0 ns after CLK's fall** (settle, 80ab88c). Cause: the CLK edge
+   crossed the level shifter's buffers, six tap inverters, the request NAND, REQ's
+   rppd-C delay on both edges, the early path's seven inverters, a phase gate and
+   driver, and PH1's line, before B's NOR. Fix: the sampling edge leaves from the
+   shifter's node Y, REQ is delayed on its rise only, the early path is gone ("Hold
+   settling from CLK's fall, attempt 1 of 3"): ph2 rises 1.45-2.84 ns after CLK's fall.
+3. **The first cut of that path put ph1e 2.65 ns after CLK's fall at ss_cold** (clkgen
+   bench, every node saved, scratch): the shifter's 5u input PMOS, at DVDD 1.08 V,
+   held MN2's gate poorly against Y's fall coupled back through MN2's 32u of
+   gate-drain overlap. Fix: 20u of PMOS against 16u of MN2: 1.42 ns.
+4. **P1D, PH1's delayed line, fell about 2 V below VSS** in a first cut with the phase
+   lines on the inner PMOS of the non-overlap NORs (clkgen, scratch of this step): the
+   line's fall coupled into the stack's middle node. Fix: the phase lines drive the
+   PMOS at VDD; P1D now stays within 0.06 V of the rails at tt.
+5. **With REQ falling without a delay, the held output was valid for 0.91 ns after
+   CLK's rise at ff_cold** (track_hold, scratch of this step), against the project's
+   new row hold_valid (1 ns): the next stage reads the output at CLK's rise. Fix: REQ
+   rises 22u of rppd-C after REQB falls, so ph2 ends after CLK's rise: 1.07 ns at
+   ff_cold, 1.49 at tt.
+6. **Guesses for the new request nodes (Y, YD, REQB, REQ, A, B) in the whole-circuit
+   fixture left the extracted core's sfdr run at ss_cold without an operating point**
+   (the first `make signoff` of this step: gmin and source stepping and the transient
+   fallback all failed). Fix: the guesses removed; dynamic gmin stepping then finds
+   the operating point of sfdr at ss_cold and of track_hold at ff_cold, and every
+   whole-circuit post checks the state its run starts from.
+7. **Read at CLK's rise, the held output at ss_cold was 0.209 mV short** (settle),
+   against the project's row read_settled (0.2 mV), once the hold was no longer
+   stretched by REQ's delay on both edges. Fix: the OTA's first-stage reset switch at
+   ~0.5 kOhm instead of ~1 kOhm ("Hold settling from CLK's fall, attempt 2 of 3"):
+   0.154 mV.
+8. **The settling row is still missed**: 10.54 ns at ss_hot and 10.77 ns at ss_cold
+   after CLK's fall, 12.48 ns at the crossing ss_hot_rclow. Cause: the hold loop's
+   slew and ringing, 7.7-8.2 ns from ph2's rise at the slow corners. The OTA variants
+   that settle faster at the four corners miss at the crossings or cost the power
+   margin, the CMFB's margin and two mismatch rows' operating points ("Hold settling
+   from CLK's fall, attempt 3 of 3"); the row stays on the open list.

@@ -13,35 +13,40 @@ Files: `ip/clkgen.spice` (the block), `benches/clkgen.sp` + `.py` (timing and cu
   back at VDD through the diode and RX). Sized at ss, -40 C, DVDD 1.08 V, VDD 3.6 V:
   there the hv NMOS gives ~240 uA per 10 um at Vgs = 1.08 V, the PMOS ~2 mA per 10 um
   at 3.6 V, so a cross-coupled shifter would need ~10x NMOS; this one needs none.
-- CLK shifter -> taps CA, CB (4 inverters later), CC (2 more). REQ = CB & TRK_L. The
-  TRK latch is transparent only while CA and CC are both low, a window inside CB low,
-  so TRK_L never changes while CB is high.
+- The CLK shifter's node Y carries the sampling edge itself (CLK's fall pulls Y down
+  through MN2, 16u, whose gate the DVDD inverter drives with 20u of PMOS); YD is Y
+  through an rppd-C delay (rppd 4u/0.5u, C 5u x 5u, output inverter 1.5u/4.5u): the
+  ph1e lead. Taps CB (6 inverters after the shifter's output) and CC (2 more) serve the
+  tail section and the TRK latch's window.
+- Request: REQB = !((Y | YD) & TRK_L), an OAI21: it falls as Y rises and rises once YD
+  has fallen. REQ = !REQB & !REQB_late, REQB_late through an rppd-C delay (22u/0.5u,
+  C 5u x 5u): REQ falls with REQB's rise, so the hold starts without a delay, and rises
+  a delay after REQB's fall, so ph2 ends after CLK's rise (row hold_valid). The TRK
+  latch is transparent only while Y and CC are both low, so TRK_L never changes while
+  Y or YD is high.
 - The NR_EN latch is transparent only while PH2 is high (see failure 3).
-- Non-overlap: A = NOR(!REQ, PH2'), B = NOR(REQ, PH1') with PH1', PH2' the loaded
-  outputs through 10k of rppd, so each phase waits for the other's real line.
-- ph1e lead and ph1r width from rppd-C delays driven by AB = !A: AD (R 21.5u/0.5u,
-  C 5u x 5u) and AR (R 101u/0.5u, C 7.3u x 7.3u, recharged by a reset PMOS while A is
-  low). PH1 = AD, PH1E = A2 & AD, PH1R = A2 & AD & !(NR_L & AR), PH2 = B; A2 is AB
-  through 7 inverters, so the lead is R*C less a few inverters: the inverters' share
-  is slightly negative and offsets part of the kit's R*C spread.
+- Non-overlap: A = NOR(PH2', REQB), B = NOR(PH1', REQ) with PH1', PH2' the loaded
+  outputs through rppd (12u and 6u of 0.5u), so each phase waits for the other's real
+  line; the phase lines drive the PMOS at VDD. B's NOR 4u/24u, A's 1u/6u.
+- Phases: PH1E = Y & A, PH1 = YD & A, PH1R = Y & A & !(NR_L & AR), PH2 = B. AR is A
+  through an rppd-C delay (140u/0.5u, C 5u x 5u, recharged by a reset PMOS while A is
+  low): the ph1r width.
 - Drivers: NAND -> 3 stages (A1, A2, A3) for the phase, 2 stages (B1, B2) for the
   complement; each final sized for its own real load and edge, each pre-driver a
   quarter of the gate it drives (1:3 N:P). Finals (N/P): PH1 12u/8u, PH1B 6u/24u,
-  PH1E 6u/18u, PH1EB 13u/39u, PH1R 6u/18u, PH1RB 12u/36u, PH2 2u/6u, PH2B 4u/12u.
-  PH1 and PH1B are skewed: the edge that opens S_IN (PH1 falling, PH1B rising) has the
-  larger device; the edge that closes it is slow.
-- Edges: PH1E/PH1EB and PH1R/PH1RB <= 150 ps at every corner; PH1/PH1B and PH2/PH2B
+  PH1E 6u/18u, PH1EB 13u/39u, PH1R 6u/18u, PH1RB 12u/36u. PH2 and PH2B are each two
+  gates from B: PH2 through 2u/6u and 6u/18u, PH2B through 4u/12u. PH1 and PH1B are
+  skewed: the edge that opens S_IN (PH1 falling, PH1B rising) has the larger device;
+  the edge that closes it is slow.
+- Edges: PH1E/PH1EB and PH1R/PH1RB <= 170 ps at every corner; PH1/PH1B and PH2/PH2B
   relaxed to <= 1.2 ns (10-90%). Why: only PH1E/PH1EB sets the sample (S_FB opens
   first); S_IN's first turn-off comes after S_FB is fully open (figure t_order_ns > 0);
   PH1's fall stays <= 0.3 ns since the lead is measured on it; the non-overlap gaps are
   measured on the loaded lines (PH1/PH2 at 10%, PH1B/PH2B at 90%: t_gap_b_ns); S_FL's
   edge starts the hold and the whole-circuit settling row judges it.
 - Logic at minimum size (0.5u/1.5u) where no load needs more: taps, window NOR, latch
-  clocks, request gates, the A2 chain (XA8 1.5u/4.5u), LD1/LD2 (0.5u/1.5u, 2u/6u),
-  the phase NANDs (2u/3u; NAND3 3u/3u; PH2's 1u/1.5u), the shifters' output buffers.
-  The non-overlap NORs 1u/6u. AB stays 2u/8u (it drives both RC delays).
-- RC delays: AD rppd 26.7u/0.5u, C 5u x 5u (lead ~0.40 ns at tt); AR rppd 178u/0.5u, C
-  5u x 5u (was 98.5u and 7.3u x 7.3u: the same R*C with half the charge per period).
+  clocks, the request's delay inverter, the shifters' output buffers; the phase NANDs
+  2u/3u (NAND3 3u/3u), the OAI21 2u/3u (PMOS stack 6u), REQ's NOR 2u/6u.
 - Pulls RPA/RPB 400k (768u of rppd; were 100k, ~30 uA; now ~8 uA).
 - Bench loads: the real core (`saplow_core` in benches/clkgen.sp and clk_latch.sp, from
   its own supply, inputs at 1.65 V through 50 Ohm, outputs at 1.65 V, X at 2.3 V
@@ -197,3 +202,37 @@ PH1EB above VDD - 0.80 V), a whole threshold beyond turn-off; S_IN starts to tur
 when PH1 leaves 90% or PH1B 10% of VDD, as its R_on and channel charge move from
 there. The former figure, with 10%/90% thresholds on S_FB's gates and the former clock
 generator, was 0.040 ns at ss_hot_rclow.
+
+## Timing from the pins: the sampling edge from the shifter
+
+The settling row counts from CLK's fall at the pin, so the path from CLK to ph2 was
+cut ("Hold settling from CLK's fall, attempt 1 of 3"): the sampling edge leaves from
+the CLK shifter's node Y, REQ is delayed on its rise only, the early path A2 and its
+seven inverters, AD and the tail's copy of REQ's delay are gone, B's NOR drives PH2's
+and PH2B's gates directly, and the non-overlap resistors are shorter. The tail section
+now takes CB through one inverter, and ON straight from its NAND3.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| CLK's fall to ph1e's fall (50%) | 0.91 ns | 1.45 ns | 1.39 ns | 0.61 ns | settle (t_clk_edge_ns) |
+| CLK's fall to ph2's rise (50%) | 1.98 ns | 2.84 ns | 2.56 ns | 1.45 ns | settle (t_clk_ph2_ns) |
+| ph1/ph2 gap | 0.452 ns | 0.547 ns | 0.498 ns | 0.380 ns | clkgen |
+| ph1e lead | 0.442 ns | 0.586 ns | 0.482 ns | 0.344 ns | clkgen |
+| ph1r width | 3.20 ns | 3.89 ns | 3.83 ns | 2.59 ns | clkgen |
+| ph1r's end to the sampling edge | 7.69 ns | 6.57 ns | 7.17 ns | 8.65 ns | clkgen |
+| t_order | 0.266 ns | 0.354 ns | 0.297 ns | 0.204 ns | clkgen |
+| complement gap (t_gap_b, no row) | 0.150 ns | 0.077 ns | 0.114 ns | 0.184 ns | clkgen |
+| tail on after the read | 1.85 ns | 2.65 ns | 2.14 ns | 1.34 ns | clkgen |
+| held output valid after CLK's rise | 1.49 ns | 2.10 ns | 1.78 ns | 1.07 ns | track_hold (t_valid_ns) |
+| VDD current at 40 MHz | 600 uA | 523 uA | 512 uA | 692 uA | clkgen |
+
+At the supply pairs: ss_cold at 3.6 V with DVDD 1.08 V, gap 0.454 ns, lead 0.457 ns,
+ph1r 3.66 ns, t_order 0.271 ns; ff_cold at 3.0 V, 85 C with DVDD 1.32 V, gap 0.451 ns,
+lead 0.445 ns, ph1r 2.79 ns, t_order 0.265 ns. The least lead over the pairs run is
+0.340 ns (ff_cold at 3.6 V with DVDD 1.08 V). All from `make signoff`'s first run of
+this step and `signoff sim signoff/saplow.toml clkgen|settle|track_hold --corner C`,
+schematic.
+
+The complement gap, with no row, is 0.08-0.18 ns: PH2B falls one gate after B rises. In a transient at VDD 3.6 V (clkgen at ff_cold, every node
+saved) coupling takes OND in the tail section 0.47 V above VDD and 0.33 V below VSS,
+and REQLB (the gate of REQ's NOR) 0.50 V below VSS.
