@@ -23,7 +23,7 @@ Supply 3.0 to 3.6 V (clock and control inputs at 1.2 V, DVDD), -40 to 85 C, no t
 | Hold OTA | `saplow_ota` | `ip/ota.spice` | VDD, VSS: supply; INP, INN: inputs at X's common mode (1.9-2.75 V); OUTP, OUTN: outputs, OUTP-OUTN = +A*(INP-INN); VCM: output common-mode reference (gate load only); RST, RSTB: first-stage reset, high outside ph2, and its complement; VBN, VBP, VBPC: bias lines |
 | Hold OTA body | `saplow_ota_amp` | `ip/ota.spice` | as `saplow_ota`, plus SENP, SENN: the CMFB's sense gates (tied to OUTP, OUTN in `saplow_ota`) |
 | Bias bank | `saplow_bias` | `ip/bias.spice` | VDD, VSS: supply; IBIAS: 20 uA into the pin; PD: power down, DVDD level, high = every current off; VBN, VBNC: NMOS unit bias and cascode bias (4u/1u under 4u/0.5u, 25 uA); VBP, VBPC: PMOS unit bias and cascode bias (16u/1u under 16u/0.5u, 25 uA); VBT, VBTC: the preamp tail's own NMOS unit bias and cascode bias (as VBN, VBNC, with a replica of the tail's source switch) |
-| Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.3-0.5 ns earlier; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns; PTS, PTG: preamp tail source and gate switches, low from the hold's start to the next CLK rise in a hold that follows a track (PTG falls first and rises last) |
+| Clock generator | `saplow_clkgen` | `ip/clkgen.spice` | VDD, VSS: 3.0-3.6 V, phases and logic; DVDD: 1.08-1.32 V, input domain; CLK: high = track, 40 MHz; TRK: 0 stops tracking from the next CLK rise; NR_EN: 0 keeps PH1R high through track; PH1/PH1B: track, ~12 ns; PH1E/PH1EB: ph1 falling 0.34-0.59 ns earlier, 0.6-1.5 ns after CLK falls; PH1R/PH1RB: the first 2.5-4 ns of ph1, or all of it at NR_EN = 0; PH2/PH2B: hold, ~12 ns; PTS, PTG: preamp tail source and gate switches, low from the hold's start to the next CLK rise in a hold that follows a track (PTG falls first and rises last) |
 | Analog top, one supply a block | `saplow_th_rails` | `ip/th.spice` | VDDCORE, VDDOTA, VDDBIAS, VDDCLK: each block's supply; the rest as `saplow_th` |
 | Analog top | `saplow_th` | `ip/th.spice` | as in the table of `saplow_th`'s ports below |
 | Control logic | `saplow_ctrl` | `rtl/saplow_ctrl.sv` | clk: CLK; rst_n: asynchronous reset to power-down; mode[1:0]: 01 run, 10 conventional, 11 single-shot, 00 power-down; hold_exp[2:0]: single-shot hold of 2^hold_exp periods; trk, nr_en, pd: to TRK, NR_EN, PD, launched on CLK's fall; sample_valid: the sample held from this fall is usable |

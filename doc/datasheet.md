@@ -17,10 +17,10 @@ apart.
 | Sampled track-phase noise, noise-reducing loop on | 0.50 of 2kT/Cs at tt, 0.52 worst | CI run, extracted core |
 | The same with the loop off (NR_EN = 0, plain auto-zero sampling) | 1.16 of 2kT/Cs at tt | CI run, extracted core |
 | Input-referred noise at 85 C, track plus hold, rms differential | 188.6 uV worst (ff_cold) | CI run, schematic |
-| SFDR, 2 Vppd at 9.375 MHz | 70.0 dB at tt, 63.6 dB worst (ss_cold) | CI run, extracted core |
-| Full-scale step settled to 0.1% | 8.47 ns worst (ss_cold) | CI run, schematic |
-| Power at 40 MS/s | 8.71 mW at tt (9.69 mW before the tail was switched off in hold) | CI's second run of commit 3a839ad, schematic; 8.78 mW with the extracted core (`make extracted-margins`) |
-| Power in power-down, CLK stopped low / running | 69.4 uW / 1.77 mW at tt | `make pd-power`, schematic |
+| SFDR, 2 Vppd at 9.375 MHz | 69.8 dB at tt, 63.5 dB worst (ss_cold) | CI run, extracted core |
+| Full-scale step settled to 0.1%, from CLK's falling edge at the pin | 8.82 ns at tt, 10.77 ns worst (ss_cold): the 10 ns row is not met (Timing at the pins) | CI run, schematic |
+| Power at 40 MS/s | 8.63 mW at tt | CI run, schematic |
+| Power in power-down, CLK stopped low | 69.3 uW at tt; with CLK running at least 2.08 mW, as PD does not gate the clock generator | `make pd-power`, schematic |
 | Drawn sampling core | 136 x 258 um, DRC and LVS clean | CI's second run of commit 3a839ad, `layout/saplow_core.py` |
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. Every
@@ -82,20 +82,22 @@ CLK high is track. The input charges the bottom plate P of Cs through S_IN while
 preamp holds the top plate X at its self-biased point. For the first 2.5 to 4 ns of
 track (ph1r) S_BY shorts R_FB, so the loop is a fast auto-zero that clears the kick of
 the previous hold. Then the noise-reducing loop settles for at least four of its time
-constants. At CLK's falling edge ph1e opens S_FB first and ph1 opens S_IN 0.4 to 0.6 ns
-later, so the sample is taken on X (bottom-plate sampling). During the hold (CLK low,
-about 12 ns) S_FL flips P onto the output of the same sign and the OTA returns X to its
-virtual ground, for a gain of 1. The held value lags the sampling edge (ph1e's fall) by
-about 1.7 ns (aperture delay at tt, sfdr bench, CI run, extracted core), because the
-track loop leaves a residual on X in quadrature with the input. The output holds until CLK rises,
-when S_OR shorts the outputs for the next track phase.
+constants. CLK's falling edge reaches ph1e 0.6 to 1.5 ns later over the corners; ph1e
+opens S_FB first and ph1 opens S_IN 0.34 to 0.59 ns after it, so the sample is taken on
+X (bottom-plate sampling). During the hold (CLK low, about 12 ns) S_FL flips P onto the
+output of the same sign and the OTA returns X to its virtual ground, for a gain of 1.
+The held value is the input of 0.3 to 0.7 ns before CLK's fall (the aperture, sfdr
+bench, CI run, extracted core), because the track loop leaves a residual on X in
+quadrature with the input. The next stage reads the held output at CLK's rise; it stays
+within 1 mV for 1.1 to 2.1 ns after that edge, until the hold ends and S_OR shorts the
+outputs for the next track phase (Timing at the pins).
 
 The preamp is not needed in hold, so its 1 mA tail is switched off there. The tail has
 a bias unit and lines of its own in the bias bank (VBT, VBTC), so the OTA's bias lines
-see none of its switching. About 1.3 to 2.1 ns after the sampling edge PTG isolates the
+see none of its switching. About 1.1 to 1.9 ns after the sampling edge PTG isolates the
 tail's gates from their lines and PTS then cuts its source. After the held output has
 been read, PTS turns the source on again and PTG then returns the gates to their
-lines, 3 to 4.5 ns before ph1r ends. In a single-shot hold the tail stays on, so a long
+lines, 2.6 to 3.9 ns before ph1r ends. In a single-shot hold the tail stays on, so a long
 hold sees no change on X. The timing and the currents are in the clkgen and power
 benches (rows tail_on_after_read, tail_ota_hold, tail_preamp_ph1r).
 
@@ -142,17 +144,21 @@ current can be read. The block benches load each block with its next stage.
 ### Device ratings
 
 Every device is a thick-oxide sg13_hv MOS, and every node lies between VSS and VDD in
-DC: there is no bootstrap, charge pump or negative rail. The largest |VGS|, |VDS| and
-|VDB| are therefore VDD itself, 3.6 V at the top of the supply range, on the switch
-gates, the clock drivers and the logic. Overshoot beyond the rails by capacitive
-coupling was not measured. The kit's process specification (SG13G2 Process
+DC: there is no bootstrap, charge pump or negative rail. In DC the largest |VGS|, |VDS|
+and |VDB| are therefore VDD itself, 3.6 V at the top of the supply range, on the switch
+gates, the clock drivers and the logic. In a transient, capacitive coupling takes some
+nodes of the clock generator beyond the rails: at ff_cold (3.6 V, -40 C), OND in the
+tail section, on the gates of XGG and XGS, reaches 0.47 V above VDD and 0.33 V below
+VSS, and REQLB, on a gate of REQ's NOR, 0.50 V below VSS (the clkgen bench with every
+node saved, schematic). A gate-source voltage there briefly exceeds VDD, by up to about
+0.5 V; no requirement bounds it. The kit's process specification (SG13G2 Process
 Specification, Rev. 1.2, sections 2.4 and 2.5) gives:
 
 | Rating | HV NMOS | HV PMOS | Design at 3.6 V |
 |---|---|---|---|
 | Drain-source breakdown, 10 x 0.45 um (NMOS), 10 x 0.4 um (PMOS) | >= 5.3 V | >= 5.3 V | 3.6 V |
 | Well junction breakdown | 12 V | 12 V | 3.6 V |
-| Gate-source voltage, maximum at 27 C | 3.3 V for L >= 0.6 um | 3.3 V for L >= 0.5 um | 3.6 V, L from 0.45 um (NMOS) and 0.40 um (PMOS) |
+| Gate-source voltage, maximum at 27 C | 3.3 V for L >= 0.6 um | 3.3 V for L >= 0.5 um | 3.6 V in DC, L from 0.45 um (NMOS) and 0.40 um (PMOS); up to about 0.5 V more in transients on some clock-generator gates |
 
 The breakdown ratings leave room. The gate-source rating does not: the specification's
 supply range takes every switch and logic gate 0.3 V above the stated maximum, on
@@ -225,10 +231,32 @@ Results of CI's clean-clone run of commit cd336ac (2026-12-21, 8 cores, HOME uns
 | `sfdr_stretch` | Stretch: SFDR, extracted core | at least 70 dB | 63.598 | 69.982 | 69.982 | ss_cold | extracted | not met (stretch) |
 <!-- end rows -->
 
-Every row is met in this run, both configurations ending SIGNOFF PASS. The one stretch
-row not met is the SFDR of 70 dB: 69.98 dB at tt, the best corner. An earlier run with
-ngspice's default solver in place of KLU gave 70.15 dB there, so the figure at tt sits
-at the stretch bar within the solvers' spread, and ss_cold stays at 63.6 dB with both.
+Every row is met in this run but the settling row, on the schematic: both
+configurations end SIGNOFF OPEN, with settling and the SFDR stretch row sfdr_70 on the
+open list (signoff/pending). The stretch SFDR of 70 dB is met at ff_cold (70.01 dB) and
+missed at tt (69.83 dB), ss_hot (67.01 dB) and ss_cold (63.46 dB).
+
+### Timing at the pins
+
+Every time here is from CLK's edge at the pin (50% of DVDD), with CLK from 100 Ohm and
+0.1 ns edges (the whole-circuit benches on the schematic, CI run; the aperture with the
+extracted core).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| Aperture: the input instant held, from CLK's fall | -0.70 ns | -0.49 ns | -0.30 ns | -0.74 ns | | sfdr (t_aperture_clk_ns) |
+| CLK's fall to the sampling edge (ph1e's fall) | 0.91 ns | 1.45 ns | 1.39 ns | 0.61 ns | | settle (t_clk_edge_ns) |
+| CLK's fall to the hold's start (ph2's rise) | 1.98 ns | 2.84 ns | 2.56 ns | 1.45 ns | | settle (t_clk_ph2_ns) |
+| Full-scale step settled to 0.1%, from CLK's fall | 8.82 ns | 10.54 ns | 10.77 ns | 8.00 ns | at most 10 ns | settle (row settling) |
+| Error left at CLK's rise, where the next stage reads | 0.028 mV | 0.114 mV | 0.154 mV | 0.033 mV | at most 0.2 mV | settle (row read_settled) |
+| Held output within 1 mV after CLK's rise | 1.49 ns | 2.10 ns | 1.78 ns | 1.07 ns | at least 1 ns | track_hold (row hold_valid) |
+
+The specification asks that a full-scale step settle to 0.1% within 10 ns of CLK's
+falling edge at the pin. The schematic does so at tt and ff_cold and misses it by 0.54
+and 0.77 ns at ss_hot and ss_cold. At the crossings run by `make crossings` it takes
+up to 12.48 ns (ss, 85 C, 3.0 V, low rppd and cap_cmim). The read at CLK's rise is
+still within 0.2 mV of the final value at the four corners. Both stay on the open list
+(signoff/pending), with the attempts behind them in the design notes.
 
 ### The technique at work
 
@@ -322,38 +350,43 @@ circuit and are listed in the record as failed runs.
 
 ## Power
 
-| Block | Supply | Running at 40 MS/s | Power-down, CLK running | Power-down, CLK held high | Power-down, CLK held low |
-|---|---|---|---|---|---|
-| Sampling core (preamp, switches) | VDD | 3246 uW | -0.4 uW | 0.0 uW | 0.0 uW |
-| Hold OTA and CMFB | VDD | 4612 uW | -1.0 uW | 0.0 uW | -0.5 uW |
-| Bias bank, with the 20 uA reference | VDD | 147 uW | 69.8 uW | 69.8 uW | 69.8 uW |
-| Clock generator | VDD | 1680 uW | 1699.2 uW | 55.7 uW | 0.1 uW |
-| CLK and control inputs | DVDD | 1.4 uW | 1.4 uW | 0.0 uW | 0.0 uW |
-| Total | | 9686 uW | 1769.1 uW | 125.5 uW | 69.4 uW |
+| Block | Supply | Running at 40 MS/s | Power-down, CLK held high | Power-down, CLK held low |
+|---|---|---|---|---|
+| Sampling core (preamp, switches) | VDD | 1816 uW | 0.0 uW | 0.1 uW |
+| Hold OTA and CMFB | VDD | 4586 uW | 0.0 uW | -0.6 uW |
+| Bias bank, with the 20 uA reference | VDD | 229 uW | 69.8 uW | 69.8 uW |
+| Clock generator | VDD | 1999 uW | 55.7 uW | 0.1 uW |
+| CLK and control inputs | DVDD | 3.7 uW | 0.0 uW | 0.0 uW |
+| Total | | 8633 uW | 125.5 uW | 69.3 uW |
 
 All at tt, on the schematic. Running is the power bench of the CI run, with period
 means over 8 periods. Power-down is the pd_power bench with PD, TRK and NR_EN high and
 the input at VCM (`make pd-power`, doc/records/pd_power.txt); saplow_ctrl drives NR_EN
-low in power-down, a case that was not run. With CLK running its figures are means
-over 8 periods after 0.8 us, with CLK held high an operating point, and with CLK held
-low the mean of 4 periods after 0.2 us of a transient in which CLK falls once.
+low in power-down, a case that was not run. With CLK held high its figures are an
+operating point, and with CLK held low the mean of 4 periods after 0.2 us of a
+transient in which CLK falls once.
 
-| Corner | Power-down, CLK running | Power-down, CLK held high | Power-down, CLK held low |
-|---|---|---|---|
-| tt (3.3 V, 27 C) | 1769.1 uW | 125.5 uW | 69.4 uW |
-| ss_hot (3.0 V, 85 C) | 1410.7 uW | 103.5 uW | 61.6 uW |
-| ss_cold (3.0 V, -40 C) | 1377.7 uW | 105.4 uW | 62.8 uW |
-| ff_cold (3.6 V, -40 C) | 2218.8 uW | 152.9 uW | 78.3 uW |
+| Corner | Power-down, CLK held high | Power-down, CLK held low |
+|---|---|---|
+| tt (3.3 V, 27 C) | 125.5 uW | 69.3 uW |
+| ss_hot (3.0 V, 85 C) | 103.5 uW | 61.6 uW |
+| ss_cold (3.0 V, -40 C) | 105.4 uW | 62.8 uW |
+| ff_cold (3.6 V, -40 C) | 153.0 uW | 78.3 uW |
 
-In power-down the bias bank still sinks the 20 uA reference that flows into IBIAS, and
-the clock generator keeps switching the phase lines while CLK runs. Stopping CLK
-therefore saves most of the power-down current. CLK should be stopped low. With CLK
-high the clock generator draws 14 to 21 uA over the corners, close to what its two
+PD does not gate the clock generator, so with CLK running in power-down it draws what
+it draws while running, and the bias bank still sinks the 20 uA reference: the
+power-down power with CLK running is at least those two, 2.08 mW at tt (pd_power's
+CLK-running case: clock generator 2013 uW, bias bank 69.8 uW; 1.66, 1.62 and 2.61 mW at
+ss_hot, ss_cold and ff_cold). That case enters power-down from a settled operating
+point; after a supply ramp in power-down with CLK running, the OTA still draws current
+for several microseconds, so the power is higher there for that time. Stopping CLK
+therefore saves most of the power-down current, and CLK should be stopped low. With
+CLK high the clock generator draws 14 to 21 uA over the corners, close to what its two
 400 kOhm pulls to the hold state take with VDD across them, and with CLK low it draws
-under 0.02 uA. The core and the OTA stay within 2.3 uW of zero in every case (the
-largest, 2.3 uW, is the OTA at ss_hot with CLK running). Their small negative figures
-are charge that floating nodes (the outputs, the OTA's inner nodes) still return to the
-supplies at the end of the window.
+under 0.02 uA. In the cases run, entered from a settled operating point, the core and
+the OTA stay within 2.2 uW of zero (the largest, 2.2 uW, is the OTA at ss_hot with CLK
+running). Their small negative figures are charge that floating nodes (the outputs, the
+OTA's inner nodes) still return to the supplies at the end of the window.
 
 ## Planted faults
 
@@ -396,7 +429,7 @@ With 3.3 V devices the pair's Cgd is multiplied by 1 + A onto X, and the OTA's i
 loads X too. Both slow the noise loop, whose time constant is about C_X/G_M,eff, and at
 R_FB/R_L = 4 it was 1.6 ns at tt and 1.83 ns at ss_hot. Four time constants then no
 longer fit between the end of ph1r and the sampling edge. At 2.85 the time constant is
-1.35 ns at tt and 1.59 ns at ss_hot, and 7.3 ns remain between the end of ph1r and the
+1.35 ns at tt and 1.59 ns at ss_hot, and 6.6 ns remain between the end of ph1r and the
 sampling edge at ss_hot (row clk_ph1r_end, at least 6.4 ns). The cost is noise. The
 amplifier's term in the reference's equation (13), gamma*R_L/(R_L+R_FB), is gamma/3.85
 here against gamma/5 at a ratio of 4, about 30% more. Neutralising capacitors on X were
@@ -413,7 +446,7 @@ mode at its input while its class-AB output swings 0.5 V per side. At 1.2 V the 
 core devices would leave no room for that stack. The cost is speed and power. The
 thick-oxide devices have minimum lengths of 0.45 um (NMOS) and 0.40 um (PMOS) and more
 capacitance for their gm, which loads X and sets the ratio above. The phase lines swing
-3.3 V, so the clock generator takes 1.68 mW of the 9.69 mW at tt, against a plan of
+3.3 V, so the clock generator takes 2.00 mW of the 8.63 mW at tt, against a plan of
 1.0 mW. CLK and the control inputs come at DVDD (1.2 V) and are level-shifted once.
 
 **Swing.** The full scale is 2 Vppd, each input at VCM +- 0.5 V. The SFDR rows use a
