@@ -136,6 +136,7 @@ XB2 B1 OUTB VP VN saplow_clkgen_inv wn={wnb} wp={wpb} ngn={ngnb} ngp={ngpb}
 * taps, minimum: B and CB time the phases
 XTB1 B BT1 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTB2 BT1 BT2 VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
+* minimum size: CB and its taps time the tail's switches, off the sampling path
 XTC1 CB CBN VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 XTC2 CBN CBP VP VN saplow_clkgen_inv wn=0.5u wp=1.5u
 * QT = !B through CLK high, held while CB is low
@@ -195,12 +196,16 @@ XNE2 NENB NEN VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
 XLN NRH NRL NEN NENB VDD VSS saplow_clkgen_latch
 * ---- REQUEST ----
 * REQB falls as Y rises (track asked for) and rises once YD has fallen
+* 2u/3u (6u in the series PMOS pair): REQB's rise is on the path from CLK's fall to
+* ph2, and it drives XNA's and XRN's gates and XRI's rppd
 XRQ Y YD TRKL REQB VDD VSS saplow_clkgen_oai21 wn=2u wp=3u
 * REQ = !REQB & !REQB late: it falls with REQB's rise, so the hold starts without a
 * delay, and rises an rppd-C delay after REQB's fall, so ph2 ends after CLK's rise,
 * where the next stage reads the held output
 XRI REQB REQL VDD VSS saplow_clkgen_rcdel r_l=22u c_w=5u
+* minimum size: REQLB only ends REQ's low, the delayed edge
 XRIB REQL REQLB VDD VSS saplow_clkgen_inv wn=0.5u wp=1.5u
+* 2u/6u: REQ's fall opens B's NOR (28u of gate) on the path to ph2
 XRN REQB REQLB REQ VDD VSS saplow_clkgen_nor2 wn=2u wp=6u
 * ---- NON-OVERLAP ----
 * A = NOR(PH2', REQB), B = NOR(PH1', REQ), PH1', PH2' the loaded lines through rppd
