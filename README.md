@@ -228,7 +228,10 @@ circuit; the schematic's column is CI's run of the same commit):
 
 Two figures miss on the extracted core, and both are on the open list: the settling
 row, as on the schematic, and the preamp's tail at the end of ph1r, 0.946 of its value
-at the sampling edge at ss_hot (941.6 uA), where the schematic gives 0.984.
+at the sampling edge at ss_hot (941.6 uA). The bench reads the core's supply current
+0.3 ns before PH1R's fall crosses 90%, and on the extracted core that instant already
+carries ph1r's edge; 0.4 to 0.8 ns before it the current is 973-982 uA, about 0.98 of
+its value at the edge (the same run's waveform). The read instant is open.
 
 X = VDD - I*R_L follows VDD, and under mismatch it spans 1.908 V (ss_hot) to 2.795 V
 (ff_cold) over the fixed seeds. The hold OTA takes it: its gain is at least 79 dB with its
@@ -274,15 +277,15 @@ cold at 3.6 V, fast and hot at 3.0 V, slow MOS with the low rppd and cap_cmim co
 (at 85 C, 3.0 V) and fast MOS with the high ones (at -40 C, 3.6 V); the settle bench
 also at fast, hot and 3.6 V and at typical, hot and 3.0 V; and the clock generator at
 the two VDD and DVDD pairs of the configuration's rows. From `doc/records/crossings.txt`
-(schematic, commit 450fafc's circuit, the same as 831b677's):
+(schematic; the circuit of commit 831b677, with this commit's hold and CMFB benches):
 
 | Row's figure | Worst at the crossings | Where | Limit |
 |---|---|---|---|
 | Noise ratio (estimate from .noise) | 0.574 | ss, 85 C, 3.0 V, low passives | at most 0.7 |
 | Preamp loop phase margin | 91.2 deg | ss, -40 C, 3.6 V | at least 55 |
 | Hold OTA gain | 75.96 dB | ff, 85 C, 3.0 V | at least 70 |
-| Hold loop phase margin | 58.2 deg; no figure at ff, 85 C, 3.0 V | ss, 85 C, 3.0 V, low passives | at least 55 |
-| CMFB phase margin | 64.2 deg; no figure at ff, 85 C, 3.0 V | ss, 85 C, 3.0 V, low passives | at least 45 |
+| Hold loop phase margin | 58.2 deg | ss, 85 C, 3.0 V, low passives | at least 55 |
+| CMFB phase margin | 63.0 deg | ff, 85 C, 3.0 V | at least 45 |
 | Clock: non-overlap gap | 0.422 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
 | Clock: ph1e lead | 0.378 ns | ff, -40 C, 3.6 V, high passives | at least 0.3 |
 | Clock: ph1r width | 2.786-3.660 ns | ff, 85 C, 3.0 V; ss, -40 C, 3.6 V | 2.5 to 4 |
@@ -293,10 +296,7 @@ the two VDD and DVDD pairs of the configuration's rows. From `doc/records/crossi
 
 The settle bench settles in 10.94 ns at ff, 85 C, 3.0 V, 10.74 at ss, -40 C, 3.6 V,
 10.28 at tt, 85 C, 3.0 V, 10.02 at ff, -40 C, 3.6 V with the high passives and 9.10 at
-ff, 85 C, 3.6 V. At ff, 85 C, 3.0 V the hold_loop and cmfb_loop benches give no figure:
-with the preamp's tail off in hold, their 1 GOhm DC path leaves X's common mode 0.362 V
-above its track value, which they refuse. Both misses and the benches' DC path are on
-the open list.
+ff, 85 C, 3.6 V. Both misses are on the open list.
 
 ## The real-number model
 

@@ -504,19 +504,23 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    that settle faster at the four corners miss at the crossings or cost the power
    margin, the CMFB's margin and two mismatch rows' operating points ("Hold settling
    from CLK's fall, attempt 3 of 3"); the row stays on the open list.
-9. **The preamp's tail at the end of ph1r fell to 0.946 of its value at the sampling
-   edge at ss_hot on the extracted core** (make extracted-margins of 831b677's circuit;
-   0.962 on the previous clock generator), against the 0.95 of the project's row
-   tail_preamp_ph1r, which the schematic meets at 0.984. Cause not yet found: it came
-   with this section's clock generator (the request and PH1R from the CLK shifter's
-   node Y, the tail's restart still from the tap CB), with which the schematic's
-   figure at ss_hot also went from 0.999 to 0.984. Not mended; on the open list.
+9. **The preamp's tail at the end of ph1r read 0.946 of its value at the sampling edge
+   at ss_hot on the extracted core** (make extracted-margins of 831b677's circuit),
+   against the 0.95 of the project's row tail_preamp_ph1r, which the schematic meets
+   at 0.984. Cause: the power bench reads the core's supply current 0.3 ns before
+   PH1R's fall crosses 90%, and on the extracted core that instant already carries
+   ph1r's edge (PH1R at 3.01 V, above its 3.0 V rail; the current 945-948 uA). From
+   0.4 to 0.8 ns before it the current is 973-982 uA, about 0.98 (power.raw of that
+   run, read in a scratch script). The tail has recovered; the bench's read instant
+   is open, on the open list.
 10. **make crossings gave no hold_pm and no cmfb_pm at ff, 85 C, 3.0 V** (its record,
-    and the same bench on 80ab88c): the hold_loop bench holds X's DC through 1 GOhm,
-    and with the preamp's tail off in hold X's common mode sits 0.362 V above its
-    track value, which the bench refuses. With 10 MOhm (a scratch copy) X came within
-    4 mV, but that DC loop then crosses near the hold loop, so the bench needs another
-    DC path. Not mended; on the open list.
+    and the same bench on 80ab88c): the hold_loop and cmfb_loop benches held X's DC
+    through 1 GOhm alone, and with the preamp's tail off in hold X's common mode sat
+    0.362 V above its track value, which the benches refuse. 10 MOhm and a weaker
+    differential DC feedback (a scratch copy) railed the OTA under mismatch. Fix: X's
+    common mode also through ~10 MOhm a side (equal currents into both sides, so the
+    differential DC loop is unchanged): hold_pm 60.51 and cmfb_pm 63.01 deg there; at
+    the four corners and over the seeds hold_pm and cmfb_pm did not move.
 11. **Two mismatch seeds at ff_cold found no operating point in the offset bench**
     (make mismatch-offset of 831b677's circuit; every seed ran on a67a36b's), a
     transient operating point stopping on a vanishing time step. Not looked into; on
