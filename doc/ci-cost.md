@@ -3,21 +3,21 @@
 We keep the whole `.ci/run` within 160 CPU-minutes, no simulation over 20 minutes, and
 30 minutes of wall time on 8 cores, so that CI also finishes on a 2-core machine in its
 120 minutes. The figures below are from the clean-clone run of `.ci/run` of commit
-831b677 (2026-12-22, 8 cores, `HOME` an empty folder).
+782b08a (2026-12-22, 8 cores, `HOME` an empty folder).
 
 | Measure | Figure | Bound |
 |---|---|---|
-| CPU time of `.ci/run` and everything it ran (bash `times`: user + sys) | 52.5 + 1.0 = 53.5 min | 160 min |
-| Wall time (bash `time`) | 10 min 11 s | 30 min |
-| Longest single simulation (wall) | 4.1 min (sfdr, extracted core) | 20 min |
+| CPU time of `.ci/run` and everything it ran (bash `times`: user + sys) | 56.2 + 1.0 = 57.3 min | 160 min |
+| Wall time (bash `time`) | 10 min 51 s | 30 min |
+| Longest single simulation (wall) | 4.4 min (sfdr, extracted core) | 20 min |
 | Verdicts | saplow: SIGNOFF OPEN (settling alone, on the open list); saplow_core: SIGNOFF OPEN (sfdr_70 alone, on the open list) | |
 
-The previous table, of commit 3a839ad's run, summed 146.1 CPU-minutes for the same
-benches. Block benches that did not change between the two runs went 2.6 to 3.5 times
-faster in this one (ota_ac 6.6 to 2.5 wall minutes over its 64 runs, preamp_loop 9.7 to
-2.8 over 44), so most of the drop is this machine's speed on the day, not the circuit;
-the sfdr bench went from 55.3 to 14.8 wall minutes over its four runs. A run on a slow
-day can therefore still take about three times this one.
+An earlier table, of commit 3a839ad's run, summed 146.1 CPU-minutes for the same
+benches. Block benches that did not change between that run and commit 831b677's went
+2.6 to 3.5 times faster in the later one (ota_ac 6.6 to 2.5 wall minutes over its 64
+runs, preamp_loop 9.7 to 2.8 over 44), so most of the drop is this machine's speed on
+the day, not the circuit; the sfdr bench went from 55.3 to 14.8 wall minutes over its
+four runs. A run on a slow day can therefore still take about three times this one.
 
 ## Plan for the next step
 
@@ -25,7 +25,7 @@ Drawing the OTA and the bias bank adds their extracted settle (about 11 CPU-minu
 four corners today) and the bank's start-up. We will run the bank's start-up on a short
 deck of its own (supply ramp, PD released, about 1 us, no logic co-simulation) rather
 than the 16-minute startup bench, merge the OTA's fingers but its pair's, with the
-move of each figure shown, and keep at most 8 simulations at once. This run's 53.5
+move of each figure shown, and keep at most 8 simulations at once. This run's 57.3
 CPU-minutes leave room, but on a slow day the same work took 146 (3a839ad), which
 leaves none: about 15 CPU-minutes should come out of the sfdr and startup benches
 first.
@@ -42,6 +42,7 @@ CPU time varies a lot between runs on this machine, with nothing else running. R
 | 64f3791 | the margins step: tail switch, longer hold, start check, redrawn core | 172.0 | 27 min | 16.5 min |
 | 3a839ad | clkgen, sfdr and startup tolerances, 8 simulations at once | 146.1 | 29 min | 15.3 min |
 | 831b677 | the sampling edge from the CLK shifter, settling timed from CLK's fall | 53.5 | 10 min | 4.1 min |
+| 782b08a | X's common mode held in the hold and CMFB benches | 57.3 | 11 min | 4.4 min |
 
 Every transient deck runs ngspice's KLU solver (the noise and model benches keep the
 default, as KLU has no .noise), and the startup bench runs at reltol 2e-3; each
@@ -57,27 +58,27 @@ not counted apart). Runs of the planted faults are listed apart.
 
 | Configuration | Bench | Runs | Wall minutes | Longest run (wall min) | CPU minutes (estimate) |
 |---|---|---|---|---|---|
-| saplow_core | sfdr | 4 | 14.8 | 4.1 | 14.8 |
-| saplow | startup | 4 | 5.4 | 1.4 | 5.5 |
-| saplow | settle | 4 | 3.9 | 1.0 | 3.9 |
-| saplow | track_hold | 4 | 3.8 | 1.0 | 3.8 |
-| saplow | clk_latch | 4 | 3.1 | 0.9 | 3.1 |
+| saplow_core | sfdr | 4 | 16.3 | 4.4 | 16.4 |
+| saplow | startup | 4 | 5.6 | 1.5 | 5.6 |
+| saplow | settle | 4 | 4.0 | 1.1 | 4.0 |
+| saplow | track_hold | 4 | 3.6 | 1.0 | 3.7 |
+| saplow | preamp_loop | 44 | 3.6 | 0.1 | 3.6 |
+| saplow | ota_ac | 64 | 3.2 | 0.1 | 3.2 |
+| saplow | clk_latch | 4 | 3.2 | 0.9 | 3.2 |
 | saplow | power | 4 | 2.9 | 0.8 | 2.9 |
-| saplow | preamp_loop | 44 | 2.8 | 0.1 | 2.9 |
-| saplow | ota_ac | 64 | 2.5 | 0.1 | 2.5 |
-| saplow | clkgen | 6 | 2.4 | 0.5 | 2.4 |
-| saplow | hold_loop | 44 | 2.3 | 0.1 | 2.3 |
-| saplow/faults/rfb_short_model/run | model | 4 | 1.8 | 0.6 | 1.8 |
-| saplow | latch | 1 | 1.1 | 1.1 | 1.1 |
-| saplow | flow | 1 | 1.0 | 1.0 | 1.0 |
-| saplow | model | 4 | 1.0 | 0.3 | 1.0 |
-| saplow_core | track_noise | 4 | 0.9 | 0.3 | 0.9 |
+| saplow | hold_loop | 44 | 2.4 | 0.1 | 2.4 |
+| saplow | clkgen | 6 | 2.4 | 0.4 | 2.4 |
+| saplow/faults/rfb_short_model/run | model | 4 | 2.1 | 0.6 | 2.1 |
+| saplow | latch | 1 | 1.2 | 1.2 | 1.2 |
+| saplow | model | 4 | 1.1 | 0.3 | 1.1 |
+| saplow | flow | 1 | 1.1 | 1.1 | 1.1 |
 | saplow/faults/start_hold_state/run | power | 1 | 0.8 | 0.8 | 0.8 |
-| saplow/faults/rfb_short/run | track_noise | 4 | 0.7 | 0.2 | 0.7 |
-| saplow | cmfb_loop | 4 | 0.5 | 0.1 | 0.5 |
-| saplow | track_noise | 4 | 0.5 | 0.1 | 0.5 |
-| saplow/faults/miller_quarter/run | hold_loop | 4 | 0.3 | 0.1 | 0.3 |
-| saplow | total_noise | 4 | 0.3 | 0.1 | 0.3 |
-| saplow/faults/ctrl_valid_early/run | logic | 1 | 0.1 | 0.1 | 0.1 |
-| saplow | logic | 1 | 0.1 | 0.1 | 0.1 |
-| all | all | 219 | 53.3 | 4.1 | 53.5 |
+| saplow/faults/rfb_short/run | track_noise | 4 | 0.8 | 0.3 | 0.8 |
+| saplow_core | track_noise | 4 | 0.8 | 0.2 | 0.8 |
+| saplow | cmfb_loop | 4 | 0.6 | 0.2 | 0.6 |
+| saplow | track_noise | 4 | 0.4 | 0.1 | 0.4 |
+| saplow/faults/miller_quarter/run | hold_loop | 4 | 0.4 | 0.1 | 0.4 |
+| saplow | total_noise | 4 | 0.2 | 0.1 | 0.2 |
+| saplow/faults/ctrl_valid_early/run | logic | 1 | 0.2 | 0.2 | 0.2 |
+| saplow | logic | 1 | 0.2 | 0.2 | 0.2 |
+| all | all | 219 | 56.9 | 4.4 | 57.3 |

@@ -188,12 +188,14 @@ its track value (X's hold common mode) gave 61.93 deg, against 61.92 deg.
 
 ## Open
 
-- The drawn core is redrawn ("The drawn core" above), but only the runs in its table
-  were made: the noise ratio and SFDR at the other corners, `make extracted-margins`
-  and CI's whole run are not.
+- On the extracted core the power bench's read of the tail, 0.3 ns before PH1R's fall
+  crosses 90%, lands on ph1r's edge at ss_hot with the clock generator that takes PH1R
+  from the CLK shifter's node Y: 0.946 against 0.95, and about 0.98 0.4 to 0.8 ns
+  earlier (design notes, "Timing from the pins", entry 9; on the open list).
 - X's common mode in hold is 0.12-0.17 V higher than before; the row ota_gain_cm_high
   still holds the OTA 0.15 V above X's track value, and the +0.32 V run above is a
-  scratch, not a row. hold_loop and cmfb_loop still give X its track voltage in DC.
+  scratch, not a row. hold_loop and cmfb_loop still give X its track voltage in DC, its
+  common mode through ~10 MOhm a side and its difference through 1 GOhm.
 - A TRK that falls after B's rise (inside a hold, later than the control logic
   launches it) turns the tail on before that hold's read; not measured.
 - The clock generator's 0.23 mW: PTS's switch at 40u would halve its gate for ~30 mV on
