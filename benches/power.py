@@ -9,8 +9,9 @@ from meas import raw, wave
 T0, TCLK, PERIODS = 100e-9, 25e-9, 8
 BLOCKS = {"core": "vddcore", "ota": "vddota", "bias": "vddbias", "clkgen": "vddclk", "dvdd": "vdvdd"}
 OTA_TAIL = "i(@n.xth.xota.xamp.xm0.xm.nsg13_hv_nmos[ids])"
-# the core's supply current is read ahead of ph1r's falling edge: PH1RB's rise kicks it
-# from ~0.2 ns before ph1r's 90% point
+# the core's supply current is read 0.3 ns ahead of ph1r's end, timed from PH1RB's rise
+# (10%), the edge that kicks it first: timed from PH1R's 90% fall instead, the read
+# landed on the kick on the extracted core at ss_hot (0.946 against ~0.98 just before)
 PH1R_EARLY = 0.3e-9
 
 
@@ -31,7 +32,7 @@ def tail_figures(tran, vdd):
         inside = (t > rise) & (t < later[0])
         lows.append(np.min(i_ota[inside]))
     i_core = -tran["i(vddcore)"]
-    ends = wave.crossings(t, tran["v(xth.ph1r)"], 0.9 * vdd, "fall")
+    ends = wave.crossings(t, tran["v(xth.ph1rb)"], 0.1 * vdd, "rise")
     edges = wave.crossings(t, tran["v(xth.ph1e)"], vdd / 2, "fall")
     ends = ends[ends >= T0]
     if not lows or not len(ends):

@@ -11,7 +11,7 @@ Vnren nrens 0 {dvdd}
 .save i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(xth.ph1)
 * tail figures: the OTA's first-stage tail (a schematic in both configurations), and
 * the phases that time the preamp's
-.save @n.xth.xota.xamp.xm0.xm.nsg13_hv_nmos[ids] v(xth.ph1r) v(xth.ph1e) v(xth.ph2)
+.save @n.xth.xota.xamp.xm0.xm.nsg13_hv_nmos[ids] v(xth.ph1r) v(xth.ph1rb) v(xth.ph1e) v(xth.ph2)
 + v(xth.pts) v(xth.ptg) v(xth.xp) v(xth.xn) v(xth.vbn) v(xth.vbt) v(xth.vbtc)
 * reltol 1e-3: p_mw 9.6864 against 9.6761 mW at 1e-4 (tt, the row's corner), in about
 * half the CPU time (2.2 against ~4.2 min)
@@ -22,7 +22,7 @@ Vnren nrens 0 {dvdd}
 .control
 run
 write power.raw i(vddcore) i(vddota) i(vddbias) i(vddclk) i(vdvdd) v(xth.ph1)
-+ @n.xth.xota.xamp.xm0.xm.nsg13_hv_nmos[ids] v(xth.ph1r) v(xth.ph1e) v(xth.ph2)
++ @n.xth.xota.xamp.xm0.xm.nsg13_hv_nmos[ids] v(xth.ph1r) v(xth.ph1rb) v(xth.ph1e) v(xth.ph2)
 + v(xth.pts) v(xth.ptg) v(xth.xp) v(xth.xn) v(xth.vbn) v(xth.vbt) v(xth.vbtc)
 .endc
 .end

@@ -511,8 +511,10 @@ merged as in entry 3) inside the analog top, the other blocks as schematics.
    PH1R's fall crosses 90%, and on the extracted core that instant already carries
    ph1r's edge (PH1R at 3.01 V, above its 3.0 V rail; the current 945-948 uA). From
    0.4 to 0.8 ns before it the current is 973-982 uA, about 0.98 (power.raw of that
-   run, read in a scratch script). The tail has recovered; the bench's read instant
-   is open, on the open list.
+   run, read in a scratch script): the tail had recovered, and PH1RB, whose rise leads
+   PH1R's fall, had already kicked the current. Fix: the read is timed from PH1RB's
+   rise (10%), 0.3 ns before it: 0.976 at ss_hot on the extracted core, and on the
+   schematic 0.981 at ss_hot (0.984 before: the earlier read is the stricter one).
 10. **make crossings gave no hold_pm and no cmfb_pm at ff, 85 C, 3.0 V** (its record,
     and the same bench on 80ab88c): the hold_loop and cmfb_loop benches held X's DC
     through 1 GOhm alone, and with the preamp's tail off in hold X's common mode sat

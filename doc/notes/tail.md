@@ -188,10 +188,6 @@ its track value (X's hold common mode) gave 61.93 deg, against 61.92 deg.
 
 ## Open
 
-- On the extracted core the power bench's read of the tail, 0.3 ns before PH1R's fall
-  crosses 90%, lands on ph1r's edge at ss_hot with the clock generator that takes PH1R
-  from the CLK shifter's node Y: 0.946 against 0.95, and about 0.98 0.4 to 0.8 ns
-  earlier (design notes, "Timing from the pins", entry 9; on the open list).
 - X's common mode in hold is 0.12-0.17 V higher than before; the row ota_gain_cm_high
   still holds the OTA 0.15 V above X's track value, and the +0.32 V run above is a
   scratch, not a row. hold_loop and cmfb_loop still give X its track voltage in DC, its
