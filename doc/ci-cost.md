@@ -3,13 +3,14 @@
 We keep the whole `.ci/run` within 160 CPU-minutes, no simulation over 20 minutes, and
 30 minutes of wall time on 8 cores, so that CI also finishes on a 2-core machine in its
 120 minutes. The figures below are from the clean-clone run of `.ci/run` of commit
-782b08a (2026-12-22, 8 cores, `HOME` an empty folder).
+d8d1246 (2026-12-22, 8 cores, `HOME` an empty folder; `make extracted-margins` ran on
+the same machine at the same time).
 
 | Measure | Figure | Bound |
 |---|---|---|
-| CPU time of `.ci/run` and everything it ran (bash `times`: user + sys) | 56.2 + 1.0 = 57.3 min | 160 min |
-| Wall time (bash `time`) | 10 min 51 s | 30 min |
-| Longest single simulation (wall) | 4.4 min (sfdr, extracted core) | 20 min |
+| CPU time of `.ci/run` and everything it ran (bash `times`: user + sys) | 52.8 + 0.9 = 53.7 min | 160 min |
+| Wall time (bash `time`) | 11 min 22 s | 30 min |
+| Longest single simulation (wall) | 5.1 min (sfdr, extracted core) | 20 min |
 | Verdicts | saplow: SIGNOFF OPEN (settling alone, on the open list); saplow_core: SIGNOFF OPEN (sfdr_70 alone, on the open list) | |
 
 An earlier table, of commit 3a839ad's run, summed 146.1 CPU-minutes for the same
@@ -25,7 +26,7 @@ Drawing the OTA and the bias bank adds their extracted settle (about 11 CPU-minu
 four corners today) and the bank's start-up. We will run the bank's start-up on a short
 deck of its own (supply ramp, PD released, about 1 us, no logic co-simulation) rather
 than the 16-minute startup bench, merge the OTA's fingers but its pair's, with the
-move of each figure shown, and keep at most 8 simulations at once. This run's 57.3
+move of each figure shown, and keep at most 8 simulations at once. This run's 53.7
 CPU-minutes leave room, but on a slow day the same work took 146 (3a839ad), which
 leaves none: about 15 CPU-minutes should come out of the sfdr and startup benches
 first.
@@ -43,6 +44,7 @@ CPU time varies a lot between runs on this machine, with nothing else running. R
 | 3a839ad | clkgen, sfdr and startup tolerances, 8 simulations at once | 146.1 | 29 min | 15.3 min |
 | 831b677 | the sampling edge from the CLK shifter, settling timed from CLK's fall | 53.5 | 10 min | 4.1 min |
 | 782b08a | X's common mode held in the hold and CMFB benches | 57.3 | 11 min | 4.4 min |
+| d8d1246 | the power bench's tail read timed from PH1RB's rise | 53.7 | 11 min | 5.1 min |
 
 Every transient deck runs ngspice's KLU solver (the noise and model benches keep the
 default, as KLU has no .noise), and the startup bench runs at reltol 2e-3; each
@@ -58,27 +60,27 @@ not counted apart). Runs of the planted faults are listed apart.
 
 | Configuration | Bench | Runs | Wall minutes | Longest run (wall min) | CPU minutes (estimate) |
 |---|---|---|---|---|---|
-| saplow_core | sfdr | 4 | 16.3 | 4.4 | 16.4 |
-| saplow | startup | 4 | 5.6 | 1.5 | 5.6 |
-| saplow | settle | 4 | 4.0 | 1.1 | 4.0 |
-| saplow | track_hold | 4 | 3.6 | 1.0 | 3.7 |
-| saplow | preamp_loop | 44 | 3.6 | 0.1 | 3.6 |
-| saplow | ota_ac | 64 | 3.2 | 0.1 | 3.2 |
-| saplow | clk_latch | 4 | 3.2 | 0.9 | 3.2 |
-| saplow | power | 4 | 2.9 | 0.8 | 2.9 |
-| saplow | hold_loop | 44 | 2.4 | 0.1 | 2.4 |
-| saplow | clkgen | 6 | 2.4 | 0.4 | 2.4 |
-| saplow/faults/rfb_short_model/run | model | 4 | 2.1 | 0.6 | 2.1 |
-| saplow | latch | 1 | 1.2 | 1.2 | 1.2 |
-| saplow | model | 4 | 1.1 | 0.3 | 1.1 |
-| saplow | flow | 1 | 1.1 | 1.1 | 1.1 |
-| saplow/faults/start_hold_state/run | power | 1 | 0.8 | 0.8 | 0.8 |
-| saplow/faults/rfb_short/run | track_noise | 4 | 0.8 | 0.3 | 0.8 |
-| saplow_core | track_noise | 4 | 0.8 | 0.2 | 0.8 |
-| saplow | cmfb_loop | 4 | 0.6 | 0.2 | 0.6 |
-| saplow | track_noise | 4 | 0.4 | 0.1 | 0.4 |
-| saplow/faults/miller_quarter/run | hold_loop | 4 | 0.4 | 0.1 | 0.4 |
-| saplow | total_noise | 4 | 0.2 | 0.1 | 0.2 |
-| saplow/faults/ctrl_valid_early/run | logic | 1 | 0.2 | 0.2 | 0.2 |
-| saplow | logic | 1 | 0.2 | 0.2 | 0.2 |
-| all | all | 219 | 56.9 | 4.4 | 57.3 |
+| saplow_core | sfdr | 4 | 18.8 | 5.1 | 16.3 |
+| saplow | settle | 4 | 5.9 | 1.5 | 5.1 |
+| saplow | startup | 4 | 5.8 | 1.5 | 5.0 |
+| saplow | track_hold | 4 | 4.1 | 1.1 | 3.6 |
+| saplow | preamp_loop | 44 | 4.0 | 0.2 | 3.5 |
+| saplow | ota_ac | 64 | 3.5 | 0.1 | 3.0 |
+| saplow | clk_latch | 4 | 3.0 | 0.8 | 2.6 |
+| saplow | power | 4 | 2.8 | 0.8 | 2.4 |
+| saplow | hold_loop | 44 | 2.2 | 0.1 | 1.9 |
+| saplow | clkgen | 6 | 2.1 | 0.4 | 1.9 |
+| saplow/faults/rfb_short_model/run | model | 4 | 1.9 | 0.6 | 1.7 |
+| saplow_core | track_noise | 4 | 1.3 | 0.4 | 1.1 |
+| saplow | model | 4 | 1.0 | 0.3 | 0.9 |
+| saplow | latch | 1 | 1.0 | 1.0 | 0.8 |
+| saplow | flow | 1 | 0.9 | 0.9 | 0.7 |
+| saplow/faults/start_hold_state/run | power | 1 | 0.8 | 0.8 | 0.7 |
+| saplow/faults/rfb_short/run | track_noise | 4 | 0.8 | 0.2 | 0.7 |
+| saplow | track_noise | 4 | 0.6 | 0.2 | 0.5 |
+| saplow | cmfb_loop | 4 | 0.6 | 0.2 | 0.5 |
+| saplow | total_noise | 4 | 0.4 | 0.1 | 0.3 |
+| saplow/faults/miller_quarter/run | hold_loop | 4 | 0.3 | 0.1 | 0.2 |
+| saplow | logic | 1 | 0.1 | 0.1 | 0.1 |
+| saplow/faults/ctrl_valid_early/run | logic | 1 | 0.1 | 0.1 | 0.1 |
+| all | all | 219 | 61.8 | 5.1 | 53.7 |
